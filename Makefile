@@ -1,0 +1,72 @@
+# potbuf build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+PYTHON ?= python3
+CONFIG := signoff/potbuf.toml
+MODE ?= fast
+CORNER ?= typ
+export TMPDIR ?= /tmp
+
+LEAVES := bitcell precharge write_driver sense predecoder row_driver replica
+LEAF_NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
+
+ifeq ($(MODE),fast)
+SIM_BENCH := sim_fast
+MC_VDD := 1.08
+else ifeq ($(MODE),eco)
+SIM_BENCH := sim_eco
+MC_VDD := 0.95
+else
+$(error MODE must be fast or eco)
+endif
+
+.PHONY: all netlists sim mc test pytest signoff generated clean
+
+all: netlists
+
+netlists: $(LEAF_NETLISTS) build/netlist/sequencer.spice
+
+# netlist one leaf; xschem wants its own conf folder and in-memory undo when runs overlap
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# synthesise the sequencer onto kit cells and write it as a SPICE netlist
+build/netlist/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/sequencer_spice.py
+	@mkdir -p build/synth $(dir $@)
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/synth/sequencer.log -c scripts/synth_sequencer.tcl
+	$(PYTHON) scripts/sequencer_spice.py build/synth/sequencer.json \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
+# retype the regular netlists and decks that are committed
+generated:
+	$(PYTHON) scripts/gen_netlists.py
+	$(PYTHON) scripts/gen_benches.py
+
+sim: netlists
+	signoff sim $(CONFIG) $(SIM_BENCH) --corner $(CORNER) --samples 0
+
+mc: netlists
+	signoff sim $(CONFIG) hold_snm --corner typ --samples 30 --at vdd=$(MC_VDD)
+	signoff sim $(CONFIG) write_margin --corner typ --samples 30 --at vdd=$(MC_VDD)
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+# run every configuration whole, then show what is still open
+signoff: netlists
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was read against the specification for failing cases in normal
+operation, at the limits of supply, temperature and process, in mode changes
+and in reset. Each row gives the case, its severity, the change made and the
+run that covers it. A covering run that is not built yet is named as such and
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A slow word-line ramp credits the write of a 1 with subthreshold
+       charging that a real 2.5 ns word line does not have, so the ramp
+       margin at sf, 0 C, 1.08 V reads 75 to 150 mV high.
+     - serious
+     - Write margin is a pulse of the shortest word-line window (2.5 ns
+       fast, 8 ns economy) with WWLB low around it, and the pulse level is
+       found by bisection within each mismatch sample.
+     - ``write_margin`` bench; pulse against ramp at sf recorded in
+       ``doc/cell_records.md``.
+   * - Standby at ff, 85 C, 1.05 V with every word 0 reaches about 1.05 uA
+       when cells are budgeted on the average state, and a replica tap made
+       of drains with sources at VSS adds more leaking width than the array.
+     - serious
+     - Cells are budgeted in the all-zero state, the tap devices have source
+       tied to drain and gate at VSS, and channel lengths come from an
+       off-current sweep at ff and 85 C.
+     - ``standby`` bench (all zeros and all ones, the worse is the figure);
+       off-current sweep in ``doc/cell_records.md``.
+   * - A 64-cycle whole-macro transient at an inverter chain's point density
+       takes about 96 CPU minutes, past the CI budget.
+     - serious
+     - Point density is measured on the first cut, each macro deck sets its
+       maximum step and saves only the nodes it measures, and pattern
+       benches use the four words that cover every predecoder line.
+     - CPU time of every bench and wall time of the CI run, recorded in
+       ``doc/design_notes.md``.
+   * - A read that closes on the falling clock edge latches after a 4.0 ns
+       high time at slow, 85 C, so a 0 reads as 1; a clock stopped high
+       leaves the latch open while leakage lifts the bitline.
+     - serious
+     - The read is self-timed. DONE starts a STROBE pulse, the latch holds
+       when it ends and precharge returns then. The falling clock edge only
+       re-arms the sequencer.
+     - ``access_fast`` and ``access_eco`` at the shortest high time and both
+       temperatures; the ``standby`` bench stops the clock high after a read
+       of zeros and checks Q 5 us later.
+   * - RST_N falling during a write clears the address while the enables are
+       still on, so row 0 is briefly selected under an open word line.
+     - moderate
+     - RST_N forces the phase enables idle at once, word lines first, and the
+       input registers clear only on the clock while RST_N is held.
+     - Sequencer reset test in Icarus (not built yet, pending); a
+       transistor-level reset during a write (not built yet, pending).
+   * - The strobe margin is never held by a figure: with the replica sized
+       for 25 fF per bitline and a drawn column at 40 fF, the slowest cell
+       misreads while the access time and every row still pass.
+     - serious
+     - The pattern benches print the strobe margin (latch close minus the
+       latest sense trip of a bitline reading 0), held by a row of the
+       project's own configuration at every corner in both modes. The
+       mismatch version on the extracted column comes with the drawn
+       column.
+     - ``pattern_fast`` and ``pattern_eco``, row ``strobe_margin_fast`` and
+       ``strobe_margin_eco``; the mismatch row is pending.
+   * - The whole-macro benches simulate the synthesised sequencer, not the
+       routed one, whose clock tree can delay the registers past the
+       delayed clock and open a word line on a changing address.
+     - serious
+     - The macro benches will take the sequencer from the routed netlist
+       once the flow is built.
+     - Not built yet, pending with the sequencer flow.
+   * - The standby fallback (bitlines floating in idle) saves nothing while
+       the half-keeper still feeds the bitline, and a weaker keeper lets BL
+       sag to mid-supply where 16 sense inverters conduct.
+     - moderate
+     - The fallback is not used, because the standby figure is met with
+       precharge on in idle. Should it be needed, it must also turn off the
+       half-keeper and the sense inverter's supply path in idle.
+     - ``standby`` bench.
