@@ -338,21 +338,36 @@ T {four bitlines of Metal2, estimate} 1540 780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 770 0 1 {name=l87 lab=RBL}
 C {devices/lab_pin.sym} 1500 830 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MPRE
-l=0.13u
-w=3.2u
+l=0.25u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.088p ad=1.088p ps=7.08u pd=7.08u
+as=5.44p ad=5.44p ps=32.68u pd=32.68u
 }
 T {four column precharges} 1560 980 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 970 0 1 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l90 lab=PRE_B}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l91 lab=RBL}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPS
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPSE
+l=0.25u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.8p ad=0.8p ps=8.4u pd=8.4u
+}
+T {copy of the sense idle cut, on} 2060 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l95 lab=RSP}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MPS
 l=0.2u
 w=1.5u
 ng=1
@@ -360,14 +375,14 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
+as=0.3p ad=0.51p ps=3.4u pd=3.68u
 }
-T {strong pull-up: high trip point} 2060 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l94 lab=RBL}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l95 lab=RSB}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MNS
+T {strong pull-up: high trip point} 2060 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=l97 lab=RSP}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l98 lab=RBL}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l99 lab=RSB}
+C {devices/lab_pin.sym} 2020 200 0 1 {name=l100 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MNS
 l=1u
 w=0.15u
 ng=1
@@ -377,12 +392,42 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
-T {weak long pull-down: high trip point} 2060 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 170 0 1 {name=l97 lab=RSB}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l98 lab=RBL}
-C {devices/lab_pin.sym} 2020 230 0 1 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 2020 200 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MPK
+T {weak long pull-down: high trip point} 2060 380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l101 lab=RSB}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l102 lab=RBL}
+C {devices/lab_pin.sym} 2020 430 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 2020 400 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MNSR
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
+}
+T {copy of the sense idle hold, off} 2060 580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l105 lab=RSB}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MPKE
+l=0.25u
+w=0.3u
+ng=1
+m=4
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.06p ad=0.06p ps=1u pd=1u
+}
+T {four keeper cuts, on} 2060 780 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 770 0 1 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 2020 830 0 1 {name=l111 lab=RKP}
+C {devices/lab_pin.sym} 2020 800 0 1 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MPK
 l=1u
 w=0.15u
 ng=1
@@ -390,14 +435,14 @@ m=4
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
+as=0.03p ad=0.051p ps=0.7u pd=0.98u
 }
-T {four half-keepers} 2060 380 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 370 0 1 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l102 lab=RSB}
-C {devices/lab_pin.sym} 2020 430 0 1 {name=l103 lab=RBL}
-C {devices/lab_pin.sym} 2020 400 0 1 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MPB1
+T {four half-keepers} 2060 980 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 970 0 1 {name=l113 lab=RKP}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l114 lab=RSB}
+C {devices/lab_pin.sym} 2020 1030 0 1 {name=l115 lab=RBL}
+C {devices/lab_pin.sym} 2020 1000 0 1 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MPB1
 l=0.13u
 w=0.6u
 ng=1
@@ -407,12 +452,12 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 }
-T {DONE buffer} 2060 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 570 0 1 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l106 lab=RSB}
-C {devices/lab_pin.sym} 2020 630 0 1 {name=l107 lab=RS}
-C {devices/lab_pin.sym} 2020 600 0 1 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=MNB1
+T {DONE buffer} 2560 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 2480 0 0 0 {name=l118 lab=RSB}
+C {devices/lab_pin.sym} 2520 30 0 1 {name=l119 lab=RS}
+C {devices/lab_pin.sym} 2520 0 0 1 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MNB1
 l=0.13u
 w=0.3u
 ng=1
@@ -422,12 +467,12 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
-T {DONE buffer} 2060 780 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 770 0 1 {name=l109 lab=RS}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l110 lab=RSB}
-C {devices/lab_pin.sym} 2020 830 0 1 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 2020 800 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MPB2
+T {DONE buffer} 2560 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2520 170 0 1 {name=l121 lab=RS}
+C {devices/lab_pin.sym} 2480 200 0 0 {name=l122 lab=RSB}
+C {devices/lab_pin.sym} 2520 230 0 1 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 2520 200 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 400 0 0 {name=MPB2
 l=0.13u
 w=1.2u
 ng=1
@@ -437,12 +482,12 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 }
-T {DONE buffer, drives a kit cell input} 2060 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 970 0 1 {name=l113 lab=VDD}
-C {devices/lab_pin.sym} 1980 1000 0 0 {name=l114 lab=RS}
-C {devices/lab_pin.sym} 2020 1030 0 1 {name=l115 lab=DONE}
-C {devices/lab_pin.sym} 2020 1000 0 1 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=MNB2
+T {DONE buffer, drives a kit cell input} 2560 380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2520 370 0 1 {name=l125 lab=VDD}
+C {devices/lab_pin.sym} 2480 400 0 0 {name=l126 lab=RS}
+C {devices/lab_pin.sym} 2520 430 0 1 {name=l127 lab=DONE}
+C {devices/lab_pin.sym} 2520 400 0 1 {name=l128 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 0 {name=MNB2
 l=0.13u
 w=0.6u
 ng=1
@@ -452,12 +497,12 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 }
-T {DONE buffer, drives a kit cell input} 2560 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2520 -30 0 1 {name=l117 lab=DONE}
-C {devices/lab_pin.sym} 2480 0 0 0 {name=l118 lab=RS}
-C {devices/lab_pin.sym} 2520 30 0 1 {name=l119 lab=VSS}
-C {devices/lab_pin.sym} 2520 0 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=MPSI
+T {DONE buffer, drives a kit cell input} 2560 580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2520 570 0 1 {name=l129 lab=DONE}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=l130 lab=RS}
+C {devices/lab_pin.sym} 2520 630 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 2520 600 0 1 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 800 0 0 {name=MPSI
 l=0.13u
 w=0.3u
 ng=1
@@ -467,12 +512,12 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 }
-T {tap select inverter} 2560 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2520 170 0 1 {name=l121 lab=VDD}
-C {devices/lab_pin.sym} 2480 200 0 0 {name=l122 lab=SPEED_L}
-C {devices/lab_pin.sym} 2520 230 0 1 {name=l123 lab=ECO}
-C {devices/lab_pin.sym} 2520 200 0 1 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=MNSI
+T {tap select inverter} 2560 780 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2520 770 0 1 {name=l133 lab=VDD}
+C {devices/lab_pin.sym} 2480 800 0 0 {name=l134 lab=SPEED_L}
+C {devices/lab_pin.sym} 2520 830 0 1 {name=l135 lab=ECO}
+C {devices/lab_pin.sym} 2520 800 0 1 {name=l136 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MNSI
 l=0.13u
 w=0.15u
 ng=1
@@ -482,12 +527,12 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 }
-T {tap select inverter} 2560 380 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2520 370 0 1 {name=l125 lab=ECO}
-C {devices/lab_pin.sym} 2480 400 0 0 {name=l126 lab=SPEED_L}
-C {devices/lab_pin.sym} 2520 430 0 1 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 2520 400 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 0 {name=MNTS
+T {tap select inverter} 2560 980 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2520 970 0 1 {name=l137 lab=ECO}
+C {devices/lab_pin.sym} 2480 1000 0 0 {name=l138 lab=SPEED_L}
+C {devices/lab_pin.sym} 2520 1030 0 1 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 2520 1000 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MNTS
 l=0.13u
 w=1u
 ng=1
@@ -497,12 +542,12 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-T {tap switch, on in economy mode} 2560 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2520 570 0 1 {name=l129 lab=RBL}
-C {devices/lab_pin.sym} 2480 600 0 0 {name=l130 lab=ECO}
-C {devices/lab_pin.sym} 2520 630 0 1 {name=l131 lab=TAP}
-C {devices/lab_pin.sym} 2520 600 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 800 0 0 {name=MPTS
+T {tap switch, on in economy mode} 3060 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=l141 lab=RBL}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l142 lab=ECO}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=l143 lab=TAP}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 200 0 0 {name=MPTS
 l=0.13u
 w=1u
 ng=1
@@ -512,12 +557,12 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-T {tap switch, on in economy mode} 2560 780 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2520 770 0 1 {name=l133 lab=TAP}
-C {devices/lab_pin.sym} 2480 800 0 0 {name=l134 lab=SPEED_L}
-C {devices/lab_pin.sym} 2520 830 0 1 {name=l135 lab=RBL}
-C {devices/lab_pin.sym} 2520 800 0 1 {name=l136 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MTAP
+T {tap switch, on in economy mode} 3060 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 170 0 1 {name=l145 lab=TAP}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=l146 lab=SPEED_L}
+C {devices/lab_pin.sym} 3020 230 0 1 {name=l147 lab=RBL}
+C {devices/lab_pin.sym} 3020 200 0 1 {name=l148 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MTAP
 l=0.13u
 w=1u
 ng=1
@@ -527,12 +572,12 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-T {economy tap: source on drain, no leakage} 2560 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2520 970 0 1 {name=l137 lab=TAP}
-C {devices/lab_pin.sym} 2480 1000 0 0 {name=l138 lab=VSS}
-C {devices/lab_pin.sym} 2520 1030 0 1 {name=l139 lab=TAP}
-C {devices/lab_pin.sym} 2520 1000 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPRT
+T {economy tap: source on drain, no leakage} 3060 380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 370 0 1 {name=l149 lab=TAP}
+C {devices/lab_pin.sym} 2980 400 0 0 {name=l150 lab=VSS}
+C {devices/lab_pin.sym} 3020 430 0 1 {name=l151 lab=TAP}
+C {devices/lab_pin.sym} 3020 400 0 1 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MPRT
 l=0.13u
 w=1u
 ng=1
@@ -542,8 +587,8 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-T {tap precharge, also in fast mode} 3060 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 -30 0 1 {name=l141 lab=VDD}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l142 lab=PRE_B}
-C {devices/lab_pin.sym} 3020 30 0 1 {name=l143 lab=TAP}
-C {devices/lab_pin.sym} 3020 0 0 1 {name=l144 lab=VDD}
+T {tap precharge, also in fast mode} 3060 580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 570 0 1 {name=l153 lab=VDD}
+C {devices/lab_pin.sym} 2980 600 0 0 {name=l154 lab=PRE_B}
+C {devices/lab_pin.sym} 3020 630 0 1 {name=l155 lab=TAP}
+C {devices/lab_pin.sym} 3020 600 0 1 {name=l156 lab=VDD}

@@ -38,7 +38,7 @@ ECONOMY = Mode("economy", 0, 25.0, "vdd_eco")
 
 @dataclass
 class Cycle:
-    kind: str            # reset, idle, write, read
+    kind: str            # reset, idle, stopped (idle, no clock edge), write, read
     address: int = 0
     data: int = 0
 
@@ -124,6 +124,9 @@ def stimulus(run):
     for index, cycle in enumerate(run.cycles):
         rise = run.rise(index)
         setup = rise - low_ns / 2
+        if cycle.kind == "stopped":
+            waves.set("CEN", setup, 1)
+            continue
         if cycle.kind in ("reset", "idle"):
             waves.set("CEN", setup, 1)
         else:
@@ -255,28 +258,36 @@ def access_deck(title, mode, high_ns):
 def standby_deck():
     # economy mode, since standby holds data at the economy supply
     mode = Mode("economy", 0, 25.0, "vdd")
-    settle_ns = 300.0
-    window_ns = 100.0
-    zeros = [Cycle("write", w, 0x0000) for w in range(WORDS)]
-    ones = [Cycle("write", w, 0xFFFF) for w in range(WORDS)]
-    idle_cycles = int(settle_ns / mode.period_ns)
-    cycles = reset_cycles() + zeros + [Cycle("idle")] * idle_cycles + ones + [Cycle("idle")] * idle_cycles
+    settle_ns = 2000.0
+    window_ns = 200.0
+    idle = [Cycle("idle")] + [Cycle("stopped")] * int(settle_ns / mode.period_ns)
+    patterns = {
+        "zeros": lambda word: 0x0000,
+        "ones": lambda word: 0xFFFF,
+        "checkerboard": lambda word: CHECKERBOARD[word],
+    }
+    cycles = reset_cycles()
+    window_ends = {}
+    for name, data_of in patterns.items():
+        cycles += [Cycle("write", word, data_of(word)) for word in range(WORDS)] + idle
+        window_ends[name] = len(cycles)
     cycles += [Cycle("write", 3, 0x0000), Cycle("read", 3)]
     run = Run(mode, mode.period_ns / 2, cycles, tail_ns=5000.0, clock_stops_high=True)
-    lines = header("standby", run, ["v(CLK)", "i(Vvdd)"] + [f"v(Q{b})" for b in range(BITS)])
-    lines.append(f"tran 10p {run.end_ns():g}n 0 2n")
-    lines.append("rusage totcputime")
+    lines = header("standby", run, ["v(CLK)", "i(Vvdd)", "i(Vvddl)"] + [f"v(Q{b})" for b in range(BITS)])
+    # a long maximum step is safe here: PWL corners are breakpoints
+    lines.append(f"tran 10p {run.end_ns():g}n 0 5n")
 
-    zeros_end = run.rise(2 + WORDS + idle_cycles)
-    ones_end = run.rise(2 + 2 * WORDS + 2 * idle_cycles)
-    lines.append(f"meas tran idd_zeros avg i(Vvdd) from={zeros_end - window_ns:g}n to={zeros_end - 1:g}n")
-    lines.append(f"meas tran idd_ones avg i(Vvdd) from={ones_end - window_ns:g}n to={ones_end - 1:g}n")
-    lines.append("let zeros_ua = -idd_zeros * 1e6")
-    lines.append("let ones_ua = -idd_ones * 1e6")
-    lines.append('echo "idd_zeros_ua = $&zeros_ua"')
-    lines.append('echo "idd_ones_ua = $&ones_ua"')
-    lines.append("let worse_ua = max(zeros_ua, ones_ua)")
+    # mean supply currents once the floating bitlines have settled
+    for name, index in window_ends.items():
+        end = run.rise(index)
+        lines.append(f"meas tran idd_{name} avg i(Vvdd) from={end - window_ns:g}n to={end - 1:g}n")
+        lines.append(f"meas tran iddl_{name} avg i(Vvddl) from={end - window_ns:g}n to={end - 1:g}n")
+        lines.append(f"let {name}_ua = -idd_{name} * 1e6")
+        lines.append(f'echo "idd_{name}_ua = $&{name}_ua"')
+    lines.append("let worse_ua = max(max(zeros_ua, ones_ua), checkerboard_ua)")
     lines.append('echo "idd_ua = $&worse_ua"')
+    lines.append("let sequencer_ua = -max(max(iddl_zeros, iddl_ones), iddl_checkerboard) * 1e6")
+    lines.append('echo "idd_sequencer_ua = $&sequencer_ua"')
 
     # clock stopped high after a read of zeros: Q must still read 0 at the end
     lines.append("let held_errors = 0")

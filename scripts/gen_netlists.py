@@ -41,7 +41,7 @@ def column():
         " ".join(f"WWL{r}" for r in range(ROWS)) + " " + \
         " ".join(f"WWLB{r}" for r in range(ROWS))
     lines = [HEADER.format(title="potbuf column slice"),
-             wrap(f".subckt column {word_lines} PRE_B WE D STROBE Q VDD VSS"), ""]
+             wrap(f".subckt column {word_lines} PRE_B SEN_B WE D STROBE Q VDD VSS"), ""]
 
     lines.append("* cells")
     for r in range(ROWS):
@@ -51,7 +51,7 @@ def column():
     lines.append("* periphery")
     lines.append("Xprecharge BL PRE_B VDD precharge")
     lines.append("Xwrite BL D WE VDD VSS write_driver")
-    lines.append("Xsense BL STROBE Q VDD VSS sense")
+    lines.append("Xsense BL STROBE SEN_B Q VDD VSS sense")
     lines.append("")
 
     lines.append("* bitline wire, estimate for 16 cell pitches of Metal2")
@@ -75,20 +75,20 @@ def top():
 
     lines.append("* sequencer, kit cells on VDDL")
     lines.append(wrap(f"Xsequencer CLK CEN WEN {address} {data} SPEED RST_N DONE "
-                      f"PRE_B RWL_EN WWL_EN CUT_EN WE STROBE {latched_address} {latched_data} SPEED_L VDDL VSS sequencer"))
+                      f"PRE_B RPRE_B RWL_EN WWL_EN CUT_EN WE STROBE SEN_B {latched_address} {latched_data} SPEED_L VDDL VSS sequencer"))
     lines.append("")
 
-    lines.append("* row decoder, enabled while precharge is off")
-    lines.append(wrap(f"Xdecoder {latched_address} PRE_B RWL_EN WWL_EN CUT_EN {rwl} {wwl} {wwlb} VDD VSS decoder"))
+    lines.append("* row decoder, enabled while the replica precharge is off")
+    lines.append(wrap(f"Xdecoder {latched_address} RPRE_B RWL_EN WWL_EN CUT_EN {rwl} {wwl} {wwlb} VDD VSS decoder"))
     lines.append("")
 
     lines.append("* columns")
     for bit in range(BITS):
-        lines.append(wrap(f"Xcolumn{bit} {rwl} {wwl} {wwlb} PRE_B WE D_L{bit} STROBE Q{bit} VDD VSS column"))
+        lines.append(wrap(f"Xcolumn{bit} {rwl} {wwl} {wwlb} PRE_B SEN_B WE D_L{bit} STROBE Q{bit} VDD VSS column"))
     lines.append("")
 
-    lines.append("* replica timer")
-    lines.append("Xreplica RWL_EN PRE_B SPEED_L DONE VDD VSS replica")
+    lines.append("* replica timer, precharged in idle unlike the columns")
+    lines.append("Xreplica RWL_EN RPRE_B SPEED_L DONE VDD VSS replica")
     lines.append("")
 
     lines.append("* word-line wires across 16 columns, estimate")
@@ -98,7 +98,7 @@ def top():
     lines.append("")
 
     lines.append("* phase and data wires, estimate")
-    for name in ("PRE_B", "WE", "STROBE", "RWL_EN", "WWL_EN", "CUT_EN"):
+    for name in ("PRE_B", "RPRE_B", "SEN_B", "WE", "STROBE", "RWL_EN", "WWL_EN", "CUT_EN"):
         lines.append(f"Cwire_{name.lower()} {name} VSS {PHASE_WIRE_FF}f")
     for bit in range(BITS):
         lines.append(f"Cwire_d_l{bit} D_L{bit} VSS {DATA_WIRE_FF}f")

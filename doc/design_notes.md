@@ -4,13 +4,31 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 
 ## Bit cell
 
-**A 1 could not be written at the slow corner.** The first cut (INV1 0.15/0.13 PMOS over a 0.5/0.13 NMOS, AX 0.3/0.13) gave a write-1 margin of 11 mV at ss, 0 C, 1.08 V and -20 mV at 0.95 V (`benches/write_margin.sp`, no mismatch). AX lifts Q only to about 0.55 V there, close to INV1's trip point. INV1's NMOS was moved to L 0.18 um, where its drive near threshold at 0 C is higher, INV2's PMOS to L 0.5 um, AX widened to 0.45 um, and INV2's NMOS and the read driver shrunk to unload QB.
+**A 1 could not be written at the slow corner.** The first cut (INV1 0.15/0.13 PMOS over a 0.5/0.13 NMOS, AX 0.3/0.13) gave a write-1 margin of 11 mV at ss, 0 C, 1.08 V and -20 mV at 0.95 V (`benches/write_margin.sp`, no mismatch). AX lifts Q only to about 0.55 V there, close to INV1's trip point. INV1's NMOS was moved to L 0.18 um, where its drive near threshold at 0 C is higher, INV2's PMOS to L 0.5 um, and AX widened to 0.45 um.
 
-**Write margin misses the 60 mV row at slow and sf (attempt 1).** With the sizes above, mean minus 3 sigma over 30 samples at 1.08 V is -2.6 mV at slow and 4.1 mV at sf (sigma about 22 mV), while typ, fast and fs pass with 108 to 253 mV. INV1 pulls QB down too slowly to finish the loop before WWLB returns and INV2's pull-down is restored. The records of every attempt are in `doc/cell_records.md`.
+**Write margin missed the 60 mV row at slow and sf in two attempts.** With those sizes, mean minus 3 sigma over 30 samples at 1.08 V was -2.6 mV at slow and 4.1 mV at sf (sigma about 22 mV). A second attempt (INV2's PMOS at L 0.4, read driver 0.15 um) gave 1.9 and 6.7 mV. Q settles about 0.5 V below WWL, INV1's PMOS still carries half of its NMOS current, so QB falls slowly, and when WWL falls the charge from AX pulls Q down by 0.15 to 0.2 V. Unless INV2's PMOS has already started to lift Q, INV1 flips QB back. Within the 2.3 nA cell leakage line no size set came above 68 mV nominal at the worse of slow and sf, where about 126 mV is needed. A long INV1 PMOS (L 1.0 um) raised sf but lowered slow, so it was dropped. The third attempt moved AX to L 0.2 um (a lower threshold in this kit) and INV1's NMOS to 0.3 um, which meets the row with 77.4 mV at slow and 80.9 mV at sf. Each attempt is recorded in `doc/cell_records.md`.
 
-**A longer NMOS channel leaks more.** The kit's NMOS threshold falls as the channel grows (471 pA at L 0.13 um against 5.7 nA at 1 um, W 0.15 um, ff, 85 C, 1.05 V, `benches/ioff_sweep.sp`), so every NMOS that is off in hold stays at L 0.13 um. PMOS leakage falls with length, and off PMOS devices use a longer channel instead.
+**The write-margin cell leaks 3.86 nA holding 0 on a precharged bitline.** That would put 256 cells at about 990 nA, so the bitlines now float in idle cycles (see Column periphery). Holding 0 on a floating bitline, the cell leaks 1.36 nA, and holding 1 it leaks 1.26 nA (ff, 85 C, 1.05 V, `benches/ioff_sweep.sp` and the floating-column runs).
 
-**Comparisons in an ngspice control block were read as redirections.** `<` and `>` in a `.control` line redirect output to a file, so a bench compared nothing and wrote files named after the threshold. Every comparison uses `lt`, `gt` and `ge`.
+**A longer NMOS channel leaks more.** The kit's NMOS threshold falls as the channel grows (471 pA at L 0.13 um against 5.7 nA at 1 um, W 0.15 um, ff, 85 C, 1.05 V, `benches/ioff_sweep.sp`), so the NMOS devices that are off in hold stay at L 0.13 um except AX and INV1's NMOS, where the drive near threshold is worth the leakage. PMOS leakage falls with length, and off PMOS devices use a longer channel instead.
+
+**Comparisons in an ngspice control block were read as redirections.** `<` and `>` in a `.control` line redirect output to a file, so a bench compared nothing and wrote files named after the threshold. Every comparison uses `lt`, `gt` and `ge`. Vectors made with `let` vanish when an analysis changes the current plot, so loop state in the write-margin search is kept in `set` variables.
+
+## Column periphery
+
+**The sense trip point stays near half the supply at ss, 0.95 V.** Both devices of the skewed inverter work near threshold there, so sizing barely moves it. PMOS 1.5/0.2 over NMOS 0.15/1.0 gives 0.49 V at 0.95 V and 0.58 V at 1.08 V, which still meets the bitline budget.
+
+**The write driver's pull-up missed 0.5 ns at ss, 0.95 V however wide it was.** The small enable inverter that drives the wide PMOS gate was the limit. Its NMOS was widened to 1.0 um.
+
+**The sense latch leaked 7.6 nA per column with Q at 0.** Moving the latch and output PMOS devices to L 0.2 um (and widening them to keep the read-1 access) brought it to about 4.7 nA.
+
+**A half-keeper defeats a floating bitline.** With the precharge off in idle, the half-keeper would hold BL high and supply the cells' leakage, and a bitline at mid-level would make the skewed inverter conduct. The sense stage now has SEN_B, which cuts the keeper and the inverter's pull-up in idle and holds the inverter output low. The cut sits on the VDD side of the inverter's PMOS, because below it the cut's drain loaded the output and slowed RWL to sense output from 0.85 to 1.04 ns at ss, 1.08 V. It now costs about 80 ps there (0.92 ns).
+
+**The precharge was too slow to restore a floating bitline.** A bitline that floated to 0 V must be restored within the precharge pulse at the start of an access. The first precharge (0.8/0.13) took 1.5 ns at ss, 0.95 V. It is now 4/0.25, 0.35 ns at ss, 1.08 V and 0.48 ns at 0.95 V, with 2 nA of off-current into a bitline at 0 V.
+
+**The write driver leaked into a floating bitline.** With D = 1 and WE low it put 11.2 nA into a low bitline, because the data inverter kept one pull-up device on. The pull-up gate is now NAND(D, WE), so both pull-up devices are off in idle (3.5 nA).
+
+**Every bit-cell resize moved DONE.** The replica copies the cell's read stack and the drains on a bitline, so it was re-copied after each cell change, and the economy tap grew from 145 to 195 dummy devices.
 
 ## Sequencer and decoder
 
