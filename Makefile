@@ -42,8 +42,11 @@ build/netlist/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl scri
 	$(PYTHON) scripts/sequencer_spice.py build/synth/sequencer.json \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
-# retype the regular netlists and decks that are committed
+# retype the schematics, netlists and decks that are committed beside their scripts
 generated:
+	$(PYTHON) scripts/sch_bitcell.py
+	$(PYTHON) scripts/sch_periphery.py
+	$(PYTHON) scripts/sch_decoder.py
 	$(PYTHON) scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_benches.py
 

@@ -5,6 +5,7 @@ Writes the macro decks in benches/ from one description of each run. The
 decks are committed beside this script.
 """
 from dataclasses import dataclass, field
+import sys
 from pathlib import Path
 
 BITS = 16
@@ -317,6 +318,7 @@ def energy_deck():
 
 def main():
     root = Path(__file__).resolve().parent.parent
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "benches"
     decks = {
         "sim_fast": pattern_deck("whole array, fast mode",
                                  Run(FAST, 5.0, reset_cycles() + checkerboard_and_inverse(range(WORDS)))),
@@ -333,9 +335,9 @@ def main():
         "energy": energy_deck(),
     }
     for name, lines in decks.items():
-        path = root / "benches" / f"{name}.sp"
+        path = folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
-        print(f"wrote {path.relative_to(root)}")
+        print(f"wrote {path}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 Writes spice/column.spice and spice/potbuf.spice. Both are regular, so they
 are typed out here and committed beside this script.
 """
+import sys
 from pathlib import Path
 
 ROWS = 16
@@ -108,10 +109,11 @@ def top():
 
 def main():
     root = Path(__file__).resolve().parent.parent
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "spice"
     for name, text in (("column", column()), ("potbuf", top())):
-        path = root / "spice" / f"{name}.spice"
+        path = folder / f"{name}.spice"
         path.write_text(text)
-        print(f"wrote {path.relative_to(root)}")
+        print(f"wrote {path}")
 
 
 if __name__ == "__main__":
