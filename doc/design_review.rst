@@ -30,9 +30,12 @@ stands in ``signoff/pending``.
      - serious
      - Cells are budgeted in the all-zero state, the tap devices have source
        tied to drain and gate at VSS, and channel lengths come from an
-       off-current sweep at ff and 85 C.
-     - ``standby`` bench (all zeros and all ones, the worse is the figure);
-       off-current sweep in ``doc/cell_records.md``.
+       off-current sweep at ff and 85 C. The write-margin cell needs AX at
+       L 0.2 um and then leaks 3.86 nA holding 0 on a precharged bitline, so
+       the bitlines float in idle cycles and are precharged at the start of
+       each access.
+     - ``standby`` bench (all zeros, all ones and a checkerboard, the worst is
+       the figure); off-current sweep in ``doc/cell_records.md``.
    * - A 64-cycle whole-macro transient at an inverter chain's point density
        takes about 96 CPU minutes, past the CI budget.
      - serious
@@ -62,13 +65,15 @@ stands in ``signoff/pending``.
        for 25 fF per bitline and a drawn column at 40 fF, the slowest cell
        misreads while the access time and every row still pass.
      - serious
-     - The pattern benches print the strobe margin (latch close minus the
-       latest sense trip of a bitline reading 0), held by a row of the
-       project's own configuration at every corner in both modes. The
-       mismatch version on the extracted column comes with the drawn
-       column.
-     - ``pattern_fast`` and ``pattern_eco``, row ``strobe_margin_fast`` and
-       ``strobe_margin_eco``; the mismatch row is pending.
+     - One column with its replica is read at every corner in both modes
+       with 30 mismatch samples, and the margin from the sense trip of a
+       bitline reading 0 to STROBE is held at mean minus 3 sigma. The
+       replica copies the column's devices, so its load follows the cell.
+       The same bench runs on the extracted column once it is drawn.
+     - ``column_fast`` and ``column_eco``, rows ``strobe_margin_fast``,
+       ``strobe_margin_eco``, ``column_read_fast`` and ``column_read_eco``
+       of the project's configuration. The extracted version is pending
+       with the column layout.
    * - The whole-macro benches simulate the synthesised sequencer, not the
        routed one, whose clock tree can delay the registers past the
        delayed clock and open a word line on a changing address.
@@ -80,7 +85,8 @@ stands in ``signoff/pending``.
        the half-keeper still feeds the bitline, and a weaker keeper lets BL
        sag to mid-supply where 16 sense inverters conduct.
      - moderate
-     - The fallback is not used, because the standby figure is met with
-       precharge on in idle. Should it be needed, it must also turn off the
-       half-keeper and the sense inverter's supply path in idle.
-     - ``standby`` bench.
+     - The fallback is now the design. The sense stage has an enable (SEN_B)
+       that cuts the half-keeper and the skewed inverter's pull-up in idle
+       and holds its output low, and the write driver's pull-up devices are
+       both off in idle.
+     - ``standby`` bench; the floating-column runs in ``doc/design_notes.md``.

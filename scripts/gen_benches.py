@@ -259,43 +259,72 @@ def access_deck(title, mode, high_ns):
 def standby_deck():
     # economy mode, since standby holds data at the economy supply
     mode = Mode("economy", 0, 25.0, "vdd")
-    settle_ns = 2000.0
-    window_ns = 200.0
-    idle = [Cycle("idle")] + [Cycle("stopped")] * int(settle_ns / mode.period_ns)
-    patterns = {
-        "zeros": lambda word: 0x0000,
-        "ones": lambda word: 0xFFFF,
-        "checkerboard": lambda word: CHECKERBOARD[word],
-    }
-    cycles = reset_cycles()
-    window_ends = {}
-    for name, data_of in patterns.items():
-        cycles += [Cycle("write", word, data_of(word)) for word in range(WORDS)] + idle
-        window_ends[name] = len(cycles)
-    cycles += [Cycle("write", 3, 0x0000), Cycle("read", 3)]
-    run = Run(mode, mode.period_ns / 2, cycles, tail_ns=5000.0, clock_stops_high=True)
+    settle_ns = 60000.0
+    window_ns = 5000.0
+    hold_ns = 5000.0
+    word = 3
+    patterns = [
+        ("zeros", "fill=0 checker=0", 0x0000),
+        ("ones", "fill=1 checker=0", 0xFFFF),
+        ("checkerboard", "fill=0 checker=1", CHECKERBOARD[word]),
+    ]
+    stop = [Cycle("idle")] + [Cycle("stopped")] * int(settle_ns / mode.period_ns)
+    cycles = reset_cycles() + stop + [Cycle("read", word)]
+    run = Run(mode, mode.period_ns / 2, cycles, tail_ns=hold_ns, clock_stops_high=True)
+    settled = run.rise(len(cycles) - 1)
+
     lines = header("standby", run, ["v(CLK)", "i(Vvdd)", "i(Vvddl)"] + [f"v(Q{b})" for b in range(BITS)])
-    # a long maximum step is safe here: PWL corners are breakpoints
-    lines.append(f"tran 10p {run.end_ns():g}n 0 5n")
+    lines = lines[:lines.index(".control")]
 
-    # mean supply currents once the floating bitlines have settled
-    for name, index in window_ends.items():
-        end = run.rise(index)
-        lines.append(f"meas tran idd_{name} avg i(Vvdd) from={end - window_ns:g}n to={end - 1:g}n")
-        lines.append(f"meas tran iddl_{name} avg i(Vvddl) from={end - window_ns:g}n to={end - 1:g}n")
+    # cell states by initial condition, one pattern a run
+    lines.append("* Cells start in the pattern by initial condition, so that three patterns fit one run;")
+    lines.append("* the pattern benches cover writing them.")
+    lines.append(".param fill=0 checker=0")
+    conditions = []
+    for column in range(BITS):
+        for row in range(WORDS):
+            checker_bit = (CHECKERBOARD[row] >> column) & 1
+            level = f"supply*(checker*{checker_bit}+(1-checker)*fill)"
+            cell = f"xdut.xcolumn{column}.xcell{row}"
+            conditions.append(f"v({cell}.q)={{{level}}}")
+            conditions.append(f"v({cell}.qb)={{supply-{level}}}")
+    lines.append(wrap(".ic " + " ".join(conditions)))
+    lines += ["", ".control", "set num_threads=1",
+              "save " + " ".join(["v(CLK)", "i(Vvdd)", "i(Vvddl)"] + [f"v(Q{b})" for b in range(BITS)]),
+              "set held_errors = 0"]
+
+    for name, values, data in patterns:
+        lines.append("")
+        lines.append(f"* {name}")
+        for assignment in values.split():
+            lines.append(f"alterparam {assignment}")
+        lines += ["reset", f"tran 10p {run.end_ns():g}n 0 500n"]
+
+        # mean supply currents once the floating bitlines have settled
+        lines.append(f"meas tran idd_{name} avg i(Vvdd) from={settled - window_ns:g}n to={settled - 1:g}n")
+        lines.append(f"meas tran iddl_{name} avg i(Vvddl) from={settled - window_ns:g}n to={settled - 1:g}n")
         lines.append(f"let {name}_ua = -idd_{name} * 1e6")
+        lines.append(f"let {name}_sequencer_ua = -iddl_{name} * 1e6")
         lines.append(f'echo "idd_{name}_ua = $&{name}_ua"')
-    lines.append("let worse_ua = max(max(zeros_ua, ones_ua), checkerboard_ua)")
-    lines.append('echo "idd_ua = $&worse_ua"')
-    lines.append("let sequencer_ua = -max(max(iddl_zeros, iddl_ones), iddl_checkerboard) * 1e6")
-    lines.append('echo "idd_sequencer_ua = $&sequencer_ua"')
+        lines.append(f"set {name}_ua = $&{name}_ua")
+        lines.append(f"set {name}_sequencer_ua = $&{name}_sequencer_ua")
 
-    # clock stopped high after a read of zeros: Q must still read 0 at the end
-    lines.append("let held_errors = 0")
-    for b in range(BITS):
-        lines.append(f"meas tran held{b} find v(Q{b}) at={run.end_ns() - 1:g}n")
-        lines.append(f"let held_errors = held_errors + (held{b} gt 0.2 * supply)")
-    lines.append('echo "clock_high_errors = $&held_errors"')
+        # clock stopped high after a read: Q must still hold the word
+        lines.append(f"let errors = $held_errors")
+        for b in range(BITS):
+            lines.append(f"meas tran held_{name}{b} find v(Q{b}) at={run.end_ns() - 1:g}n")
+            if (data >> b) & 1:
+                lines.append(f"let errors = errors + (held_{name}{b} lt 0.8 * supply)")
+            else:
+                lines.append(f"let errors = errors + (held_{name}{b} gt 0.2 * supply)")
+        lines.append("set held_errors = $&errors")
+
+    lines.append("")
+    lines.append("let worst = max(max($zeros_ua, $ones_ua), $checkerboard_ua)")
+    lines.append('echo "idd_ua = $&worst"')
+    lines.append("let sequencer = max(max($zeros_sequencer_ua, $ones_sequencer_ua), $checkerboard_sequencer_ua)")
+    lines.append('echo "idd_sequencer_ua = $&sequencer"')
+    lines.append('echo "clock_high_errors = $held_errors"')
     lines += [".endc", ".end"]
     return lines
 

@@ -16,10 +16,10 @@ The macro is specified from 0 to 85 C.
             CLK CEN WEN A[3:0] D[15:0] SPEED RST_N
                                |
                     +----------v----------+   sg13g2_stdcell on VDDL
-                    |      sequencer      |<---------------------------+ DONE
-                    +---------------------+                            |
-        A_L, PRE_B    |   RWL_EN WWL_EN   |  PRE_B WE STROBE D_L       |
-                      v   CUT_EN          v                            |
+                    |      sequencer      |<------------------------------+ DONE
+                    +---------------------+                               |
+       A_L, RPRE_B   |  RWL_EN WWL_EN     |  PRE_B SEN_B WE STROBE D_L    | RWL_EN RPRE_B SPEED_L
+                     v  CUT_EN            v                               |
               +---------------+   +-------------------------------+  +---------+
               |    decoder    |   | column 0 ... column 15        |  | replica |
               | 2 predecoders |==>| 16 8T cells on one bitline,   |  | 4 cells |
@@ -29,6 +29,12 @@ The macro is specified from 0 to 85 C.
                                                   v
                                                Q[15:0]
 ```
+
+The bitlines float while the macro is idle, so a cell leaks only into its own bitline's level. Every access starts with a precharge pulse (PRE_B low) that restores them, and SEN_B enables the sense stages for the access only. The replica bitline is precharged in idle (RPRE_B low), so DONE is low before every read.
+
+## Operation
+
+A rising CLK edge registers the inputs. In a read, the precharge pulse ends, RWL_EN raises the selected read word line and the replica's own word line, and cells holding 0 discharge their bitlines. When the replica bitline crosses its detector's trip point, DONE ends the word line and starts a STROBE pulse, and the sense latches capture. The read never depends on the clock's high time. In a write, the write drivers put the registered data on every bitline, WWLB of the selected row falls, then its WWL rises until the falling clock edge. WWLB falls before WWL rises and returns after it falls, so the cell's feedback is cut for the whole write and one bitline writes both values.
 
 ## Pins
 

@@ -159,3 +159,9 @@ The third attempt buys the margin with leakage. MAX is lengthened to 0.2 um, whe
 The binding write row and the economy stretch row are met at every corner. The smaller SNM lobe is the one with Q low at slow, the one with Q high at fast, and either one at typ, sf and fs, depending on the sample.
 
 The cost is standby leakage. At ff, 85 C and 1.05 V the cell leaks 3.86 nA holding 0 and 1.26 nA holding 1. The state holding 0 is above the 2.3 nA line, and 256 cells holding 0 with precharged bitlines would draw about 990 nA, nearly the whole 1 uA of the macro. With precharged bitlines the macro cannot meet its standby limit, so it needs the idle-cycle bitline float, and the standby bench must confirm the figure.
+
+With the bitlines floating in idle, which the macro now does, the cell leaks 1.36 nA holding 0 and 1.26 nA holding 1 at the same corner (floating-column runs, schematic).
+
+## Pulse against ramp, final cell
+
+The third attempt's cell was run again at sf, 0 C, 1.08 V without mismatch. `benches/write_ramp.sp` finds the write-1 trip at a word-line level of 0.843 V, a margin of 237 mV, where `benches/write_margin.sp` (through `signoff sim --corner sf --samples 0`) gives 136.6 mV. The ramp still overstates the margin by about 100 mV.
