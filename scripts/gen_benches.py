@@ -8,6 +8,8 @@ from dataclasses import dataclass, field
 import sys
 from pathlib import Path
 
+from gen_netlists import wrap
+
 BITS = 16
 WORDS = 16
 EDGE_NS = 0.1
@@ -76,19 +78,6 @@ def pattern(words, data_of):
 def checkerboard_and_inverse(words):
     return (pattern(words, lambda w: CHECKERBOARD[w])
             + pattern(words, lambda w: CHECKERBOARD[w] ^ 0xFFFF))
-
-
-def wrap(text, width=100):
-    words = text.split()
-    rows, row = [], words[0]
-    for word in words[1:]:
-        if len(row) + 1 + len(word) > width:
-            rows.append(row)
-            row = "+ " + word
-        else:
-            row += " " + word
-    rows.append(row)
-    return "\n".join(rows)
 
 
 class Waves:
@@ -205,18 +194,24 @@ def transient(run):
     return [f"tran 10p {run.end_ns():g}n 0 {max_step_ns(run):g}n", "rusage totcputime"]
 
 
+def word_check(prefix, word, time_ns):
+    """Add to errors every Q bit that is not at its level of word at time_ns."""
+    lines = []
+    for b in range(BITS):
+        name = f"{prefix}{b}"
+        lines.append(f"meas tran {name} find v(Q{b}) at={time_ns:g}n")
+        if (word >> b) & 1:
+            lines.append(f"let errors = errors + ({name} lt 0.8 * supply)")
+        else:
+            lines.append(f"let errors = errors + ({name} gt 0.2 * supply)")
+    return lines
+
+
 def bit_checks(run):
     """Sample every Q just before the clock that follows each read."""
     lines = ["let errors = 0"]
     for index, word in expected_reads(run):
-        sample = run.rise(index + 1) - 0.2
-        for b in range(BITS):
-            name = f"r{index}b{b}"
-            lines.append(f"meas tran {name} find v(Q{b}) at={sample:g}n")
-            if (word >> b) & 1:
-                lines.append(f"let errors = errors + ({name} lt 0.8 * supply)")
-            else:
-                lines.append(f"let errors = errors + ({name} gt 0.2 * supply)")
+        lines += word_check(f"r{index}b", word, run.rise(index + 1) - 0.2)
     lines.append('echo "bit_errors = $&errors"')
     return lines
 
@@ -310,13 +305,8 @@ def standby_deck():
         lines.append(f"set {name}_sequencer_ua = $&{name}_sequencer_ua")
 
         # clock stopped high after a read: Q must still hold the word
-        lines.append(f"let errors = $held_errors")
-        for b in range(BITS):
-            lines.append(f"meas tran held_{name}{b} find v(Q{b}) at={run.end_ns() - 1:g}n")
-            if (data >> b) & 1:
-                lines.append(f"let errors = errors + (held_{name}{b} lt 0.8 * supply)")
-            else:
-                lines.append(f"let errors = errors + (held_{name}{b} gt 0.2 * supply)")
+        lines.append("let errors = $held_errors")
+        lines += word_check(f"held_{name}", data, run.end_ns() - 1)
         lines.append("set held_errors = $&errors")
 
     lines.append("")

@@ -40,8 +40,17 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 
 **The decoder took nearly the whole periphery leakage share.** Off PMOS devices of the output-low drivers at L 0.13 um leaked 239 nA in all at ff, 85 C, 1.05 V. They were lengthened to L 0.25 um and widened to keep their drive, which brought the decoder to 94 nA.
 
+**Floating bitlines need a precharge pulse at every access.** The sequencer now opens a precharge window from the registered access to the delayed clock. At first the window was 0.46 ns wide at ss, 1.08 V, 0 C, because an `o21ai_1` pulled up through two series PMOS into the `inv_8` driver, which started the window 0.98 ns after CLK. PRE_B is now driven by `nand2b`, `nand2_2` and `inv_8` from the arm flop, which starts the window at 0.77 ns and makes it 0.73 ns wide. CLK to RWL grew by 0.43 ns at typ and 0.54 ns at ss.
+
+**A reset that cut the write window short left a pulse in the stagger delay cells.** At ss, with RST_N falling 2.15 ns after CLK, the pulse came out later as a second WE and CUT_EN pulse while PRE_B was low. Reset is now applied in stages (word lines on RST_N, then the cut, then WE, then PRE_B, RPRE_B and SEN_B), so a late pulse cannot reach an output after its stage. A first staged version let WE fall before WWLB rose, and a third stage restored the order.
+
 ## Whole-macro simulation
 
 **The operating point takes a minute.** Newton iteration fails on the whole macro and ngspice falls back to gmin stepping, which took 67 s at typ. Starting from zero supplies and ramping them instead stopped with a time step too small at 0.78 ns, so the decks keep the operating point.
 
 **A tight relative tolerance doubled the time points.** With `reltol=1e-4` a 40 ns slice of the pattern bench took 809 points against 398 at the default, for the same waveforms. The configuration keeps `method=gear` and the default tolerance, and the macro decks set a maximum step of 0.25 ns in fast mode and 0.5 ns in economy mode.
+
+**The first standby bench did not finish in 30 minutes.** Writing 48 words through the interface in economy mode, then settling, took more time points than a CI run allows, and a floating bitline takes tens of microseconds to settle. The bench now sets the cells by initial condition, one data pattern a run within one deck, settles for 60 us with a 0.5 us maximum step and averages the last 5 us. Writing is covered by the pattern benches. It took 8.5 minutes at the fast corner.
+
+**The pattern bench stopped at the fast corner with a time step too small.** At ff, 85 C, 1.32 V the run stopped at 81.7 ns on an internal node of the clock's input buffer. A 1 Tohm shunt from every node to ground (`rshunt=1e12`) lets it pass, and a tighter relative tolerance was not needed. The shunts draw about 1 pA a node at 1 V, a few nA in all by estimate, which is small against the standby figure.
+
