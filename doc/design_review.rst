@@ -43,7 +43,7 @@ stands in ``signoff/pending``.
        maximum step and saves only the nodes it measures, and pattern
        benches use the four words that cover every predecoder line.
      - CPU time of every bench and wall time of the CI run, recorded in
-       ``doc/design_notes.md``.
+       ``doc/run_records.md``.
    * - A read that closes on the falling clock edge latches after a 4.0 ns
        high time at slow, 85 C, so a 0 reads as 1; a clock stopped high
        leaves the latch open while leakage lifts the bitline.

@@ -25,7 +25,8 @@ module sequencer (
   logic clock, clock_mid, clock_late, clock_write;
   logic access_armed, access_started_b, access_clear_b, window_b, precharge_on;
   logic write_request, read_armed, arm_clear_b, reset_late, reset_later, reset_last;
-  logic read_line, read_ready, done_seen, done_seen_b, done_mid, done_late, done_later;
+  logic read_line, read_ready, done_seen, done_seen_b;
+  logic strobe_seen, strobe_mid, strobe_late, strobe_later;
   logic write_window, write_1, write_2, write_3;
   logic pre_or, cut_and, sense_off, rwl_b, wwl_and, we_or, we_and, rpre_and, strobe_b;
 
@@ -70,7 +71,7 @@ module sequencer (
   sg13g2_inv_8 u_precharge_driver (.Y(PRE_B), .A(precharge_on));
 
   // Arm a read on the clock, cleared when the read has closed or on reset
-  sg13g2_nor2b_1 u_arm_clear (.Y(arm_clear_b), .A(done_later), .B_N(reset_late));
+  sg13g2_nor2b_1 u_arm_clear (.Y(arm_clear_b), .A(strobe_later), .B_N(reset_late));
   sg13g2_dfrbpq_1 u_read_arm (
     .Q(read_armed), .CLK(clock), .D(RST_N & ~CEN & WEN), .RESET_B(arm_clear_b)
   );
@@ -84,10 +85,16 @@ module sequencer (
     .Q(done_seen), .Q_N(done_seen_b), .CLK(DONE), .D(1'b1), .RESET_B(read_line)
   );
 
+  // Catch STROBE itself, so that the pulse is timed from its own rise and not from DONE.
+  // Timed from DONE, the gate and the 16-latch driver ate the whole width at ff, 85 C, 1.05 V.
+  sg13g2_dfrbpq_1 u_strobe_seen (
+    .Q(strobe_seen), .CLK(STROBE), .D(1'b1), .RESET_B(read_line)
+  );
+
   // Time the strobe pulse and the end of the read
-  sg13g2_dlygate4sd1_1 u_strobe_width_1 (.X(done_mid), .A(done_seen));
-  sg13g2_dlygate4sd1_1 u_strobe_width_2 (.X(done_late), .A(done_mid));
-  sg13g2_dlygate4sd1_1 u_strobe_gap (.X(done_later), .A(done_late));
+  sg13g2_dlygate4sd1_1 u_strobe_width_1 (.X(strobe_mid), .A(strobe_seen));
+  sg13g2_dlygate4sd1_1 u_strobe_width_2 (.X(strobe_late), .A(strobe_mid));
+  sg13g2_dlygate4sd1_1 u_strobe_gap (.X(strobe_later), .A(strobe_late));
 
   // Open the write window once the column precharge is off
   sg13g2_and4_1 u_write_window (
@@ -113,9 +120,10 @@ module sequencer (
   sg13g2_nand2_2 u_rwl_gate (.Y(rwl_b), .A(PRE_B), .B(read_ready));
   sg13g2_inv_8 u_rwl_driver (.Y(RWL_EN), .A(rwl_b));
 
-  // Strobe straight from DONE, closed by the caught copy after the strobe delay.
-  // done_late stays high until read_line and DONE have both fallen, so the gate cannot pulse again.
-  sg13g2_nand3b_1 u_strobe_gate (.Y(strobe_b), .A_N(done_late), .B(DONE), .C(read_line));
+  // Strobe straight from DONE, closed by the caught copy of STROBE after the strobe delay.
+  // strobe_late falls only after read_line has fallen, which holds the gate off,
+  // so the gate cannot pulse again.
+  sg13g2_nand3b_1 u_strobe_gate (.Y(strobe_b), .A_N(strobe_late), .B(DONE), .C(read_line));
   sg13g2_inv_8 u_strobe_driver (.Y(STROBE), .A(strobe_b));
 
   // Nest the write enables: WE outside the cut, the cut outside the word line

@@ -80,6 +80,11 @@ def checkerboard_and_inverse(words):
             + pattern(words, lambda w: CHECKERBOARD[w] ^ 0xFFFF))
 
 
+def ns(time_ns):
+    """A time in ns to the picosecond; %g keeps six digits, which merged the edges of a 60 us deck."""
+    return f"{time_ns:.3f}".rstrip("0").rstrip(".")
+
+
 class Waves:
     """PWL points of every stimulus, in volts of the supply fraction."""
 
@@ -96,7 +101,7 @@ class Waves:
     def pwl(self, name, supply):
         parts = []
         for time_ns, level in self.points[name]:
-            parts.append(f"{time_ns:g}n {'{' + supply + '}' if level else '0'}")
+            parts.append(f"{ns(time_ns)}n {'{' + supply + '}' if level else '0'}")
         return wrap("PWL(" + " ".join(parts) + ")")
 
 
@@ -166,10 +171,14 @@ def header(title, run, save):
               "Vbuf VBUF 0 {supply}",
               ""]
     waves = stimulus(run)
-    lines.append("* stimulus, each source behind a kit buffer")
+    lines.append("* stimulus, each source behind a kit buffer; 2 kohm and 20 fF (40 ps) round the")
+    lines.append("* corners of each 0.1 ns PWL edge, where runs stopped on the buffer's first stage")
     for name in waves.points:
-        lines.append(f"Vsrc_{name.lower()} src_{name.lower()} 0\n+ {waves.pwl(name, 'supply')}")
-        lines.append(f"Xin_{name.lower()} {name} src_{name.lower()} VBUF 0 sg13g2_buf_1")
+        low = name.lower()
+        lines.append(f"Vsrc_{low} src_{low} 0\n+ {waves.pwl(name, 'supply')}")
+        lines.append(f"Rsrc_{low} src_{low} edge_{low} 2k")
+        lines.append(f"Csrc_{low} edge_{low} 0 20f")
+        lines.append(f"Xin_{low} {name} edge_{low} VBUF 0 sg13g2_buf_1")
     lines.append("")
     address = " ".join(f"A{b}" for b in range(4))
     data = " ".join(f"D{b}" for b in range(BITS))
@@ -182,8 +191,31 @@ def header(title, run, save):
         lines.append(f"Xload_q{b} qload{b} Q{b} VBUF 0 sg13g2_buf_1")
         lines.append(f"Cwire_q{b} Q{b} 0 {Q_WIRE_FF}f")
     lines.append("")
+    lines += power_up_state()
     lines += [".control", "set num_threads=1", "save " + " ".join(save)]
     return lines
+
+
+def power_up_state():
+    """Start every cell and sense latch in a set state.
+
+    Without it the operating point leaves cells near their metastable point, and
+    their resolving in the first nanoseconds stopped runs with a time step too small.
+    The cells start in the inverse checkerboard, so that a checkerboard write changes
+    every bit, and the latches start with Q high.
+    """
+    conditions = []
+    for column in range(BITS):
+        for row in range(WORDS):
+            level = "{supply}" if not (CHECKERBOARD[row] >> column) & 1 else "0"
+            other = "0" if level != "0" else "{supply}"
+            cell = f"xdut.xcolumn{column}.xcell{row}"
+            conditions.append(f"v({cell}.q)={level}")
+            conditions.append(f"v({cell}.qb)={other}")
+        sense = f"xdut.xcolumn{column}.xsense"
+        conditions.append(f"v({sense}.x)={{supply}}")
+        conditions.append(f"v({sense}.xb)=0")
+    return ["* power-up state, set by initial condition", wrap(".ic " + " ".join(conditions)), ""]
 
 
 def max_step_ns(run):
@@ -191,7 +223,7 @@ def max_step_ns(run):
 
 
 def transient(run):
-    return [f"tran 10p {run.end_ns():g}n 0 {max_step_ns(run):g}n", "rusage totcputime"]
+    return [f"tran 10p {ns(run.end_ns())}n 0 {ns(max_step_ns(run))}n", "rusage totcputime"]
 
 
 def word_check(prefix, word, time_ns):
@@ -199,7 +231,7 @@ def word_check(prefix, word, time_ns):
     lines = []
     for b in range(BITS):
         name = f"{prefix}{b}"
-        lines.append(f"meas tran {name} find v(Q{b}) at={time_ns:g}n")
+        lines.append(f"meas tran {name} find v(Q{b}) at={ns(time_ns)}n")
         if (word >> b) & 1:
             lines.append(f"let errors = errors + ({name} lt 0.8 * supply)")
         else:
@@ -240,10 +272,10 @@ def access_deck(title, mode, high_ns):
     lines.append("let worst = 0")
     for index, edge in ((5, "fall"), (7, "rise")):
         rise = run.rise(index)
-        lines.append(f"meas tran clock{index} when v(CLK)=supply/2 rise=1 td={rise - 0.5:g}n")
+        lines.append(f"meas tran clock{index} when v(CLK)=supply/2 rise=1 td={ns(rise - 0.5)}n")
         for b in range(BITS):
             name = f"q{index}b{b}"
-            lines.append(f"meas tran {name} when v(Q{b})=supply/2 {edge}=1 td={rise - 0.5:g}n")
+            lines.append(f"meas tran {name} when v(Q{b})=supply/2 {edge}=1 td={ns(rise - 0.5)}n")
             lines.append(f"let worst = max(worst, {name} - clock{index})")
     lines.append("let access_ns = worst * 1e9")
     lines.append('echo "t_access_ns = $&access_ns"')
@@ -269,7 +301,7 @@ def standby_deck():
     settled = run.rise(len(cycles) - 1)
 
     lines = header("standby", run, ["v(CLK)", "i(Vvdd)", "i(Vvddl)"] + [f"v(Q{b})" for b in range(BITS)])
-    lines = lines[:lines.index(".control")]
+    lines = lines[:lines.index("* power-up state, set by initial condition")]
 
     # cell states by initial condition, one pattern a run
     lines.append("* Cells start in the pattern by initial condition, so that three patterns fit one run;")
@@ -293,11 +325,11 @@ def standby_deck():
         lines.append(f"* {name}")
         for assignment in values.split():
             lines.append(f"alterparam {assignment}")
-        lines += ["reset", f"tran 10p {run.end_ns():g}n 0 500n"]
+        lines += ["reset", f"tran 10p {ns(run.end_ns())}n 0 500n"]
 
         # mean supply currents once the floating bitlines have settled
-        lines.append(f"meas tran idd_{name} avg i(Vvdd) from={settled - window_ns:g}n to={settled - 1:g}n")
-        lines.append(f"meas tran iddl_{name} avg i(Vvddl) from={settled - window_ns:g}n to={settled - 1:g}n")
+        lines.append(f"meas tran idd_{name} avg i(Vvdd) from={ns(settled - window_ns)}n to={ns(settled - 1)}n")
+        lines.append(f"meas tran iddl_{name} avg i(Vvddl) from={ns(settled - window_ns)}n to={ns(settled - 1)}n")
         lines.append(f"let {name}_ua = -idd_{name} * 1e6")
         lines.append(f"let {name}_sequencer_ua = -iddl_{name} * 1e6")
         lines.append(f'echo "idd_{name}_ua = $&{name}_ua"')
@@ -328,7 +360,7 @@ def energy_deck():
     lines += transient(run) + bit_checks(run)
     start = run.rise(4)
     stop = run.rise(4 + reads)
-    lines.append(f"meas tran charge integ i(Vvdd) from={start:g}n to={stop:g}n")
+    lines.append(f"meas tran charge integ i(Vvdd) from={ns(start)}n to={ns(stop)}n")
     lines.append(f"let energy_pj = -charge * supply / {reads} * 1e12")
     lines.append('echo "read_pj = $&energy_pj"')
     lines += [".endc", ".end"]

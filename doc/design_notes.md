@@ -44,6 +44,8 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 
 **A reset that cut the write window short left a pulse in the stagger delay cells.** At ss, with RST_N falling 2.15 ns after CLK, the pulse came out later as a second WE and CUT_EN pulse while PRE_B was low. Reset is now applied in stages (word lines on RST_N, then the cut, then WE, then PRE_B, RPRE_B and SEN_B), so a late pulse cannot reach an output after its stage. A first staged version let WE fall before WWLB rose, and a third stage restored the order.
 
+**The strobe pulse vanished at the fast corner in economy mode.** In the first whole sign-off run, `pattern_eco` at ff, 85 C, 1.05 V read its last word as the word before it, 16 bit errors. A run of the same deck with the control lines saved showed DONE rising at 3.37 ns into the cycle and STROBE reaching only 0.14 V, where the read before it had a pulse of 0.2 ns. The pulse was opened by DONE through the `nand3b` gate and the `inv_8` driver of 16 latches, and closed by the flop that caught DONE and two short delay cells, so at ff the closing path was barely longer than the opening one. A second flop now catches STROBE itself, and the two delay cells run from it, so the pulse lasts at least the flop's clock-to-output and two delay cells after STROBE has risen, at every corner. The column benches carry the same gates.
+
 ## Whole-macro simulation
 
 **The operating point takes a minute.** Newton iteration fails on the whole macro and ngspice falls back to gmin stepping, which took 67 s at typ. Starting from zero supplies and ramping them instead stopped with a time step too small at 0.78 ns, so the decks keep the operating point.
@@ -54,3 +56,6 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 
 **The pattern bench stopped at the fast corner with a time step too small.** At ff, 85 C, 1.32 V the run stopped at 81.7 ns on an internal node of the clock's input buffer. A 1 Tohm shunt from every node to ground (`rshunt=1e12`) lets it pass, and a tighter relative tolerance was not needed. The shunts draw about 1 pA a node at 1 V, a few nA in all by estimate, which is small against the standby figure.
 
+**Two edges of the standby deck merged into one.** The bench generator wrote PWL times with six significant digits, so at 60 us the edges of CEN and two address lines became two points at the same time (60093.8 ns). ngspice stopped there with a time step too small in the first whole sign-off run, and the standby row and the clock-high row gave no value. Times are now written to the picosecond.
+
+**Runs stopped with a time step too small on a quiet input.** In the first whole sign-off run, `sim_fast` at typ stopped at 342 ns and `energy` at typ at 72 ns, both naming CEN, which was not switching. Single runs then stopped in the same way at other points with every option set tried: gear with and without the node shunts, trap, `gmin=1e-15`, a looser `vntol`, and the sparse solver in place of KLU, each on a different deck or corner (`access_eco` at slow, 0 C, stopped at 8.7 ns with `gmin=1e-15`). A run of that deck with every node saved showed cells still resolving from near their metastable point at the stop: Q and QB of several cells were between 0.4 and 0.5 V five points before it and moved by up to 0.45 V over those five points. The operating point, found by gmin stepping, leaves the cells there, and a cell that is never written can stay near that point until a word-line edge disturbs it. Every macro deck now starts the cells in the inverse checkerboard and the sense latches with Q high by initial condition, and the options are back to gear with the shunts.
