@@ -172,7 +172,7 @@ def header(title, run, save):
               ""]
     waves = stimulus(run)
     lines.append("* stimulus, each source behind a kit buffer; 2 kohm and 20 fF (40 ps) round the")
-    lines.append("* corners of each 0.1 ns PWL edge, where runs stopped on the buffer's first stage")
+    lines.append("* corners of each 0.1 ns PWL edge; driven straight from the source, runs stopped on the buffer")
     for name in waves.points:
         low = name.lower()
         lines.append(f"Vsrc_{low} src_{low} 0\n+ {waves.pwl(name, 'supply')}")

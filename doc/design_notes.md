@@ -59,3 +59,5 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 **Two edges of the standby deck merged into one.** The bench generator wrote PWL times with six significant digits, so at 60 us the edges of CEN and two address lines became two points at the same time (60093.8 ns). ngspice stopped there with a time step too small in the first whole sign-off run, and the standby row and the clock-high row gave no value. Times are now written to the picosecond.
 
 **Runs stopped with a time step too small on a quiet input.** In the first whole sign-off run, `sim_fast` at typ stopped at 342 ns and `energy` at typ at 72 ns, both naming CEN, which was not switching. Single runs then stopped in the same way at other points with every option set tried: gear with and without the node shunts, trap, `gmin=1e-15`, a looser `vntol`, and the sparse solver in place of KLU, each on a different deck or corner (`access_eco` at slow, 0 C, stopped at 8.7 ns with `gmin=1e-15`). A run of that deck with every node saved showed cells still resolving from near their metastable point at the stop: Q and QB of several cells were between 0.4 and 0.5 V five points before it and moved by up to 0.45 V over those five points. The operating point, found by gmin stepping, leaves the cells there, and a cell that is never written can stay near that point until a word-line edge disturbs it. Every macro deck now starts the cells in the inverse checkerboard and the sense latches with Q high by initial condition, and the options are back to gear with the shunts.
+
+**Runs still stopped with a time step too small after both changes.** The second whole sign-off run, with the power-up state set and each source reaching its buffer through 2 kohm and 20 fF (40 ps) rather than straight from the ideal source, still stopped in three runs: `sim_fast` at typ at 192 ns, `pattern_eco` at fs at 229 ns and `access_eco` at slow, 0 C at 163 ns, each naming a bench input (CEN or the RC node of a source). ngspice names the first node in netlist order that fails its convergence test, which is a bench input here, so the name does not point at the cause. A run of the `access_eco` deck with every node saved showed, just before the stop, a read-arm flop leaving its reset with internal nodes at 0.2 to 0.5 V, and isolated stack nodes in several gates at 0.2 to 0.41 V below ground from charge coupling. The same deck was then run with one option changed at a time: `itl4=100` and `rshunt=1e9` stopped at the same instant, `chgtol=1e-13` stopped earlier, `method=trap` and `abstol=1e-10` ran to the end with the same access time (8.23 ns), and `reltol=1e-4` and `maxord=1` were not run to the end. `abstol=1e-10` had also carried `access_eco` at typ, 0 C past its stop in an earlier run. The options are now `method=gear klu rshunt=1e12 abstol=1e-10`. A current tolerance of 100 pA in each device's convergence test leaves the node voltages held to 1 uV, and the standby figure is an average of the supply current over 5 us; the third sign-off run, in `doc/run_records.md`, gives the standby figure under these options beside the second run's 0.664 uA.
