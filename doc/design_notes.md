@@ -60,4 +60,6 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 
 **Runs stopped with a time step too small on a quiet input.** In the first whole sign-off run, `sim_fast` at typ stopped at 342 ns and `energy` at typ at 72 ns, both naming CEN, which was not switching. Single runs then stopped in the same way at other instants under every option set tried on them: gear with and without the node shunts, trap, `gmin=1e-15`, a looser `vntol`, and the sparse solver in place of KLU (`access_eco` at slow, 0 C, stopped at 8.7 ns with `gmin=1e-15`). A run of that deck with every node saved showed cells still resolving from near their metastable point at the stop: Q and QB of several cells were between 0.4 and 0.5 V five points before it and moved by up to 0.45 V over those five points. The operating point, found by gmin stepping, leaves the cells there, and a cell that is never written can stay near that point until a word-line edge disturbs it. Every macro deck now starts the cells in the inverse checkerboard and the sense latches with Q high by initial condition, and the options are back to gear with the shunts. A run of `access_eco` at slow, 85 C that then stopped at 206.6 ns, naming the clock buffer's internal node with no source switching, ran to its end once each source reached its buffer through 2 kohm and 20 fF (40 ps) instead of straight from the ideal source, so the decks kept that change.
 
-**Runs still stopped with a time step too small after both changes.** The second whole sign-off run, with both changes, still stopped in three runs of the whole sign-off: `sim_fast` at typ at 192 ns, `pattern_eco` at fs at 229 ns and `access_eco` at slow, 0 C at 163 ns, each naming a bench input (CEN or the RC node of a source). ngspice's convergence test returns at the first node, in matrix order, that fails it, and the bench inputs come first in each deck, so the name does not point at the cause. A run of the `access_eco` deck with every node saved showed, just before the stop, a read-arm flop leaving its reset with internal nodes at 0.2 to 0.5 V, and isolated nodes inside the series stacks of several gates at 0.2 to 0.41 V below ground. The same deck was then run with one option changed at a time: `itl4=100` and `rshunt=1e9` stopped at the same instant, `chgtol=1e-13` stopped earlier, `method=trap` and `abstol=1e-10` ran to the end with the same access time (8.23 ns), and `reltol=1e-4` and `maxord=1` were not run to the end. `abstol=1e-10` had also carried `access_eco` at typ, 0 C past its stop in an earlier run. A third whole sign-off run with `method=gear klu rshunt=1e12 abstol=1e-10` then stopped `pattern_fast` at sf at 73 ns and was ended by hand, and the same options stopped `pattern_eco` at fs at 180 ns in a single run. With `method=trap klu rshunt=1e12 abstol=1e-10`, single runs of four decks that had stopped under other options ran past their stops: `access_eco` at slow, 0 C and `pattern_fast` at sf to their ends with no bit error, `access_fast` at slow, 85 C (an earlier deck, stopped at 27.7 ns under trap alone) to its end, and `pattern_eco` at fs past 238 ns. These are the options now. The cause of the stops was not found, and the choice rests on those runs and on the sign-off runs in `doc/run_records.md`, not on an analysis. Two costs are known: a current tolerance of 100 pA in each device's convergence test, with node voltages still held to 1 uV; and trap against gear moved single figures by about 2 % (read energy at typ 1.515 against 1.483 pJ, economy access at slow, 0 C 8.43 against 8.23 ns).
+**Runs still stopped with a time step too small after both changes.** The second whole sign-off run, with both changes, still stopped in three runs of the whole sign-off: `sim_fast` at typ at 192 ns, `pattern_eco` at fs at 229 ns and `access_eco` at slow, 0 C at 163 ns, each naming a bench input (CEN or the RC node of a source). ngspice's convergence test returns at the first node, in matrix order, that fails it, and the bench inputs come first in each deck, so the name does not point at the cause. A run of the `access_eco` deck with every node saved showed, just before the stop, a read-arm flop leaving its reset with internal nodes at 0.2 to 0.5 V, and isolated nodes inside the series stacks of several gates at 0.2 to 0.41 V below ground. The same deck was then run with one option changed at a time: `itl4=100` and `rshunt=1e9` stopped at the same instant, `chgtol=1e-13` stopped earlier, `method=trap` and `abstol=1e-10` ran to the end with the same access time (8.23 ns), and `reltol=1e-4` and `maxord=1` were not run to the end. `abstol=1e-10` had also carried `access_eco` at typ, 0 C past its stop in an earlier run. A third whole sign-off run with `method=gear klu rshunt=1e12 abstol=1e-10` then stopped `pattern_fast` at sf at 73 ns and was ended by hand, and the same options stopped `pattern_eco` at fs at 180 ns in a single run. With `method=trap klu rshunt=1e12 abstol=1e-10`, single runs of four decks that had stopped under other options ran past their stops: `access_eco` at slow, 0 C and `pattern_fast` at sf to their ends with no bit error, `access_fast` at slow, 85 C (an earlier deck, stopped at 27.7 ns under trap alone) to its end, and `pattern_eco` at fs past 238 ns. Trap against gear moved single figures by about 2 % (read energy at typ 1.515 against 1.483 pJ, economy access at slow, 0 C 8.43 against 8.23 ns).
+
+**Trapezoidal integration read a word wrong.** A fourth whole sign-off run with `method=trap klu rshunt=1e12 abstol=1e-10` stopped `pattern_fast` at fast at 82 ns and `pattern_eco` at fast at 319 ns, and `pattern_eco` at typ read the eight ones of one word as zeros, where the gear runs of the first two whole runs had read every word correctly. The run was ended by hand about 10 minutes in, and the wrong word was not examined further. The options went back to `method=gear klu rshunt=1e12`, the set of the second whole run, whose three stops are deterministic (the stop of `access_eco` at slow, 0 C recurred at the same instant, 163.086 ns, when that deck was run again with every node saved) and stand in `signoff/pending` with the figures of the runs that finished. The cause of the stops is not found.
