@@ -63,3 +63,5 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 **Runs still stopped with a time step too small after both changes.** The second whole sign-off run, with both changes, still stopped in three runs of the whole sign-off: `sim_fast` at typ at 192 ns, `pattern_eco` at fs at 229 ns and `access_eco` at slow, 0 C at 163 ns, each naming a bench input (CEN or the RC node of a source). ngspice's convergence test returns at the first node, in matrix order, that fails it, and the bench inputs come first in each deck, so the name does not point at the cause. A run of the `access_eco` deck with every node saved showed, just before the stop, a read-arm flop leaving its reset with internal nodes at 0.2 to 0.5 V, and isolated nodes inside the series stacks of several gates at 0.2 to 0.41 V below ground. The same deck was then run with one option changed at a time: `itl4=100` and `rshunt=1e9` stopped at the same instant, `chgtol=1e-13` stopped earlier, `method=trap` and `abstol=1e-10` ran to the end with the same access time (8.23 ns), and `reltol=1e-4` and `maxord=1` were not run to the end. `abstol=1e-10` had also carried `access_eco` at typ, 0 C past its stop in an earlier run. A third whole sign-off run with `method=gear klu rshunt=1e12 abstol=1e-10` then stopped `pattern_fast` at sf at 73 ns and was ended by hand, and the same options stopped `pattern_eco` at fs at 180 ns in a single run. With `method=trap klu rshunt=1e12 abstol=1e-10`, single runs of four decks that had stopped under other options ran past their stops: `access_eco` at slow, 0 C and `pattern_fast` at sf to their ends with no bit error, `access_fast` at slow, 85 C (an earlier deck, stopped at 27.7 ns under trap alone) to its end, and `pattern_eco` at fs past 238 ns. Trap against gear moved single figures by about 2 % (read energy at typ 1.515 against 1.483 pJ, economy access at slow, 0 C 8.43 against 8.23 ns).
 
 **Trapezoidal integration read a word wrong.** A fourth whole sign-off run with `method=trap klu rshunt=1e12 abstol=1e-10` stopped `pattern_fast` at fast at 82 ns and `pattern_eco` at fast at 319 ns, and `pattern_eco` at typ read the eight ones of one word as zeros, where the gear runs of the first two whole runs had read every word correctly. The run was ended by hand about 10 minutes in, and the wrong word was not examined further. The options went back to `method=gear klu rshunt=1e12`, the set of the second whole run, whose three stops are deterministic (the stop of `access_eco` at slow, 0 C recurred at the same instant, 163.086 ns, when that deck was run again with every node saved) and stand in `signoff/pending` with the figures of the runs that finished. The cause of the stops is not found.
+
+After the fifth whole run, the `access_eco` deck at slow, 0 C that stops at 163 ns under these options was run twice more with one change each: a maximum step of 0.1 ns in place of 0.5 ns, and `reltol=1e-4`. Both ran to the end with no bit error, at 8.34 and 8.18 ns. Neither has been tried on the other stopped decks or in a whole run; `reltol=1e-4` doubled the time points of a pattern deck before (above), and a shorter maximum step costs time in the idle stretches.
