@@ -9,6 +9,8 @@ MODE ?= fast
 CORNER ?= typ
 export TMPDIR ?= /tmp
 
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
 LEAVES := bitcell precharge write_driver sense predecoder row_driver replica
 LEAF_NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
@@ -22,11 +24,11 @@ else
 $(error MODE must be fast or eco)
 endif
 
-.PHONY: all netlists sim mc test pytest signoff generated clean
+.PHONY: all netlists sim mc test pytest signoff generated clean model seq-reset seq-flow seq-leakage stoprate
 
 all: netlists
 
-netlists: $(LEAF_NETLISTS) build/netlist/sequencer.spice
+netlists: $(LEAF_NETLISTS) build/netlist/sequencer.spice build/netlist/strobe_path.spice
 
 # netlist one leaf; xschem wants its own conf folder and in-memory undo when runs overlap
 build/netlist/%.spice: cells/%.sch
@@ -39,14 +41,14 @@ build/netlist/%.spice: cells/%.sch
 build/netlist/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/sequencer_spice.py
 	@mkdir -p build/synth $(dir $@)
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/synth/sequencer.log -c scripts/synth_sequencer.tcl
-	$(PYTHON) scripts/sequencer_spice.py build/synth/sequencer.json \
-	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+	$(PYTHON) scripts/sequencer_spice.py build/synth/sequencer.json $(STDCELL_SPICE) $@
 
-# retype the schematics, netlists and decks that are committed beside their scripts
+# cut the strobe path out of the sequencer for the column benches
+build/netlist/strobe_path.spice: build/netlist/sequencer.spice scripts/strobe_path.py
+	$(PYTHON) scripts/strobe_path.py $< $(STDCELL_SPICE) $@
+
+# retype the netlists and decks that are committed beside their scripts
 generated:
-	$(PYTHON) scripts/sch_bitcell.py
-	$(PYTHON) scripts/sch_periphery.py
-	$(PYTHON) scripts/sch_decoder.py
 	$(PYTHON) scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_benches.py
 
@@ -57,11 +59,32 @@ mc: netlists
 	signoff sim $(CONFIG) hold_snm --corner typ --samples 30 --at vdd=$(MC_VDD)
 	signoff sim $(CONFIG) write_margin --corner typ --samples 30 --at vdd=$(MC_VDD)
 
+# real-number model against its transistor reference at one corner
+model: netlists
+	verilator --lint-only -Wall rtl/potbuf_model.sv
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# sequencer reset test, OpenROAD flow and library leakage
+seq-reset:
+	$(PYTHON) scripts/seq_reset.py
+
+seq-flow:
+	$(PYTHON) scripts/seq_flow.py
+
+seq-leakage: netlists
+	$(PYTHON) scripts/seq_leakage.py build/synth/sequencer.v
+
+# stop rate of the read path under one option set, outside CI
+STOP_TAG ?= project
+STOP_OPTIONS ?= method=gear klu rshunt=1e12
+stoprate: netlists
+	$(PYTHON) scripts/stop_rate.py --tag $(STOP_TAG) --corner $(CORNER) --mode $(MODE) --options "$(STOP_OPTIONS)"
+
 pytest:
 	$(PYTHON) -m pytest -v tests
 
 # run every configuration whole, then show what is still open
-signoff: netlists
+signoff: netlists column-layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
@@ -73,3 +96,21 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# drawn column slice: layout, own layout rules, then its sign-off run
+COLUMN_GDS := build/column/column.gds
+
+.PHONY: column column-layout column-plot
+
+$(COLUMN_GDS): scripts/draw_column.py
+	$(PYTHON) scripts/draw_column.py
+
+column-layout: $(COLUMN_GDS)
+	$(PYTHON) scripts/layout_rules.py $(COLUMN_GDS)
+
+column: netlists column-layout
+	signoff run signoff/column.toml
+
+# redraw the committed picture of the column
+column-plot: $(COLUMN_GDS)
+	$(PYTHON) scripts/plot_column.py $(COLUMN_GDS) doc/column_layout.png

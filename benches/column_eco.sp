@@ -86,13 +86,10 @@ Cwire_pre PRE_B 0 12f
 Xsen_load VDD SEN_B VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1 m=15 as=0.8p ad=0.8p ps=8.4u pd=8.4u
 Cwire_sen SEN_B 0 12f
 
-* replica and the strobe from DONE, closed by a caught copy of STROBE as in the sequencer
+* replica, and the strobe path cut from the synthesised sequencer at build time
+.include $ROOT/build/netlist/strobe_path.spice
 Xreplica RWL_EN REP_PRE_B SPEED_L DONE VDD 0 replica
-Xstrobe_seen STROBE_SEEN STROBE VDD RWL_EN VDD 0 sg13g2_dfrbpq_1
-Xstrobe_mid STROBE_MID STROBE_SEEN VDD 0 sg13g2_dlygate4sd1_1
-Xstrobe_late STROBE_LATE STROBE_MID VDD 0 sg13g2_dlygate4sd1_1
-Xstrobe_gate STROBE_B STROBE_LATE DONE RWL_EN VDD 0 sg13g2_nand3b_1
-Xstrobe_driver STROBE STROBE_B VDD 0 sg13g2_inv_8
+Xstrobe DONE RWL_EN STROBE VDD 0 strobe_path
 * 16 sense latches and the strobe wire, estimate
 Cload_strobe STROBE 0 60f
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/sch_decoder.py} -400 -360 0 0 0.3 0.3 {}
+T {potbuf 2-to-4 predecoder} -400 -360 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=A1}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=A0}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=EN}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/sch_periphery.py} -400 -360 0 0 0.3 0.3 {}
+T {potbuf sense stage} -400 -360 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=BL}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=STROBE}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=SEN_B}

@@ -15,6 +15,10 @@ WORDS = 16
 EDGE_NS = 0.1
 Q_WIRE_FF = 5.0
 
+# The charge tolerance floor hides the sense and replica nodes from the step
+# control, so the step is capped. Longer steps over their edges stopped runs.
+MAX_STEP_NS = 0.1
+
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
 # addresses 0, 5, 10 and 15 use every line of both predecoders
 PREDECODER_WORDS = [0, 5, 10, 15]
@@ -229,12 +233,8 @@ def cell_conditions(levels_of, columns=range(BITS)):
     return conditions
 
 
-def max_step_ns(run):
-    return 0.25 if run.mode is FAST else 0.5
-
-
 def transient(run):
-    return [f"tran 10p {ns(run.end_ns())}n 0 {ns(max_step_ns(run))}n", "rusage totcputime"]
+    return [f"tran 10p {ns(run.end_ns())}n 0 {ns(MAX_STEP_NS)}n", "rusage totcputime"]
 
 
 def word_check(prefix, word, time_ns):

@@ -37,11 +37,12 @@ def buses(*names, count):
     return " ".join(f"{name}{index}" for name in names for index in range(count))
 
 
-def column():
+def column(wire=True):
     word_lines = " ".join(f"RWL{r}" for r in range(ROWS)) + " " + \
         " ".join(f"WWL{r}" for r in range(ROWS)) + " " + \
         " ".join(f"WWLB{r}" for r in range(ROWS))
-    lines = [HEADER.format(title="potbuf column slice"),
+    title = "potbuf column slice" if wire else "potbuf column slice as drawn, without the wire estimate"
+    lines = [HEADER.format(title=title),
              wrap(f".subckt column {word_lines} PRE_B SEN_B WE D STROBE Q VDD VSS"), ""]
 
     lines.append("* cells")
@@ -53,10 +54,10 @@ def column():
     lines.append("Xprecharge BL PRE_B VDD precharge")
     lines.append("Xwrite BL D WE VDD VSS write_driver")
     lines.append("Xsense BL STROBE SEN_B Q VDD VSS sense")
-    lines.append("")
-
-    lines.append("* bitline wire, estimate for 16 cell pitches of Metal2")
-    lines.append(f"Cwire_bl BL VSS {BITLINE_WIRE_FF}f")
+    if wire:
+        lines.append("")
+        lines.append("* bitline wire, estimate for 16 cell pitches of Metal2")
+        lines.append(f"Cwire_bl BL VSS {BITLINE_WIRE_FF}f")
     lines.append(".ends column")
     return "\n".join(lines) + "\n"
 
@@ -110,7 +111,7 @@ def top():
 def main():
     root = Path(__file__).resolve().parent.parent
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "spice"
-    for name, text in (("column", column()), ("potbuf", top())):
+    for name, text in (("column", column()), ("column_drawn", column(wire=False)), ("potbuf", top())):
         path = folder / f"{name}.spice"
         path.write_text(text)
         print(f"wrote {path}")

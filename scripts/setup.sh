@@ -24,5 +24,5 @@ if [ ! -x build/venv/bin/python3 ]; then
   echo "creating build/venv"
   python3 -m venv build/venv
 fi
-build/venv/bin/pip install --quiet numpy pytest
+build/venv/bin/pip install --quiet numpy pytest klayout
 echo "set-up done"

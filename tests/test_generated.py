@@ -10,13 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 GENERATORS = [
-    ("scripts/gen_netlists.py", "spice", ["column.spice", "potbuf.spice"]),
+    ("scripts/gen_netlists.py", "spice", ["column.spice", "column_drawn.spice", "potbuf.spice"]),
     ("scripts/gen_benches.py", "benches",
      ["sim_fast.sp", "sim_eco.sp", "pattern_fast.sp", "pattern_eco.sp",
       "access_fast.sp", "access_eco.sp", "standby.sp", "energy.sp"]),
-    ("scripts/sch_bitcell.py", "cells", ["bitcell.sch"]),
-    ("scripts/sch_periphery.py", "cells", ["precharge.sch", "write_driver.sch", "sense.sch", "replica.sch"]),
-    ("scripts/sch_decoder.py", "cells", ["predecoder.sch", "row_driver.sch"]),
 ]
 
 

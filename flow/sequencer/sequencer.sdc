@@ -1,0 +1,97 @@
+# Sequencer timing constraints
+
+set clk_period 10.0
+
+# RST_N must rise at least this long before CLK rises. The staged reset reaches the
+# read-arm flop through a delay cell, and STA of the routed block with the derate needs
+# about 0.74 ns at the worse corner (scripts/seq_flow.py prints it), rounded up here.
+set reset_recovery 1.0
+
+# Pulse widths at the gates that form them
+#   precharge  restore time of a bitline from 0 V at ss, 1.08 V (Design notes, Column periphery)
+#   strobe     a 0.2 ns STROBE captured at ff, 85 C, 1.05 V in the whole-macro run of the
+#              Design notes (Sequencer and decoder); the latch's own capture time from a
+#              block run should replace it
+#   write      shortest word-line window that the bit cell is sized for at 1.08 V
+#              (potbuf architecture, Bit cell)
+set precharge_width 0.35
+set strobe_width 0.20
+set write_width 2.5
+
+# Find a named pin, and stop if the netlist has lost it
+proc sequencer_pin { name } {
+  set pin [get_pins -quiet $name]
+  if { [llength $pin] != 1 } {
+    error "sequencer.sdc: no pin $name in the netlist"
+  }
+  return $pin
+}
+
+# Clocks
+create_clock -name clk -period $clk_period [get_ports CLK]
+create_clock -name done -period $clk_period [get_ports DONE]
+create_generated_clock -name strobe -source [get_ports DONE] -combinational \
+  [sequencer_pin u_strobe_driver/Y]
+
+# Propagate every clock from the start, because the delay cells on the clock set the
+# phases and ideal clocks would give them zero delay
+set_propagated_clock [all_clocks]
+
+# The clock's duty cycle is 50 % within 10 %. A path from one edge of CLK to the
+# other loses 1 ns of the half period at the worse end.
+set_clock_uncertainty -setup 1.0 -rise_from [get_clocks clk] -fall_to [get_clocks clk]
+set_clock_uncertainty -setup 1.0 -fall_from [get_clocks clk] -rise_to [get_clocks clk]
+
+# DONE comes from the replica only after RWL_EN, which waits for the read line, and
+# the read arm is released after the strobe through the resets of two flops, a loop
+# that STA cannot follow. CLK against DONE and STROBE is therefore ordered by the
+# circuit and not by clock edges. The reset test and the transistor-level benches
+# cover those crossings.
+set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks {done strobe}]
+
+# Inputs, from flops on the same clock
+set data_inputs [get_ports {CEN WEN A[*] D[*] SPEED}]
+set_input_delay -clock clk -max 2.0 $data_inputs
+set_input_delay -clock clk -min 0.0 $data_inputs
+
+# RST_N rises while CLK is low (at least 4 ns after CLK rises at 40 % duty) and at
+# least reset_recovery before the next rise. Its fall is asynchronous and is left
+# untimed, and the reset test checks the outputs after a fall at any point of an access.
+set_input_delay -clock clk -rise -max [expr { $clk_period - $reset_recovery }] [get_ports RST_N]
+set_input_delay -clock clk -rise -min 4.0 [get_ports RST_N]
+
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
+
+# Outputs drive the decoder, the columns and the replica, whose phase rules are
+# checked at transistor level. Here they carry estimated loads for slew and delay.
+set_load 0.10 [get_ports {PRE_B RPRE_B RWL_EN WWL_EN CUT_EN WE STROBE SEN_B}]
+set_load 0.01 [get_ports {A_L[*] D_L[*] SPEED_L}]
+
+# Precharge pulse: the armed access opens it and the delayed clock closes it, so the
+# arm must rise at least precharge_width before the delayed clock
+set_data_check -rise_from [sequencer_pin u_window/A_N] -rise_to [sequencer_pin u_window/B] \
+  -setup $precharge_width
+
+# The arm flop is cleared while the delayed clock is high, by the read arm or the write
+# window through the access-start gate, so the fall of the delayed clock never finds
+# it set and cannot open a second precharge window
+set_false_path -fall_through [sequencer_pin u_window/A_N]
+
+# Strobe pulse: DONE opens it and the delayed copy of STROBE closes it
+set_data_check -rise_from [sequencer_pin u_strobe_gate/A_N] -rise_to [sequencer_pin u_strobe_gate/B] \
+  -setup $strobe_width
+
+# Write word line: the second stagger step opens it and the end of the write window
+# closes it, at the shortest clock high time. OpenSTA pairs the opening rise with the
+# fall before it, so one cycle is added to reach the fall that ends the same write.
+set_data_check -fall_from [sequencer_pin u_wwl_and/A] -rise_to [sequencer_pin u_wwl_and/B] \
+  -setup $write_width
+set_multicycle_path -setup 1 -to [sequencer_pin u_wwl_and/B]
+
+# The release of RST_N reaches the write stagger through the precharge gate, but the
+# write request is cleared while RST_N is held, so that release cannot open a window
+set_false_path -rise_from [get_ports RST_N] -to [sequencer_pin u_wwl_and/B]
+
+# Derate every delay by 5 %
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+"""Sequencer through the OpenROAD flow of the ihp-sg13g2 platform"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "sequencer" / "config.mk"
+SDC = ROOT / "flow" / "sequencer" / "sequencer.sdc"
+RTL = ROOT / "rtl" / "sequencer.sv"
+LIBERTY = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+PULSES = {"u_window/B": "precharge", "u_strobe_gate/B": "strobe", "u_wwl_and/B": "write word line"}
+CORES = 2
+FLOW_LIMIT = 1800
+DRC_LIMIT = 1200
+STA_LIMIT = 300
+
+INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\w+)\s*\(", re.M)
+KEPT_TYPES = re.compile(r"sg13g2_(dlygate\w+|buf_\d+|inv_\d+)$")
+NUMBER = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
+
+
+class FlowError(Exception):
+    pass
+
+
+def run(command, log, cwd, limit, env=None):
+    print("  " + " ".join(str(part) for part in command), flush=True)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run([str(part) for part in command], cwd=cwd, env=env, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"{Path(str(command[0])).name} ran past {limit} s (log {log})")
+    if result.returncode != 0:
+        tail = Path(log).read_text(errors="replace").splitlines()[-25:]
+        raise FlowError(f"{Path(str(command[0])).name} exited with {result.returncode} (log {log}):\n"
+                        + "\n".join(tail))
+
+
+def require(path, what):
+    if not Path(path).is_file():
+        raise FlowError(f"no {what} ({path})")
+    return Path(path)
+
+
+def route_violations(log, report):
+    """Violations left by the detailed router, from its log and its report."""
+    counts = re.findall(r"Number of violations = (\d+)", require(log, "detailed routing log").read_text())
+    if not counts:
+        raise FlowError(f"no violation count in {log}")
+    from_log = int(counts[-1])
+    from_report = 0
+    if Path(report).is_file():
+        from_report = len(re.findall(r"^\s*violation type:", Path(report).read_text(), re.M))
+    if from_report != from_log:
+        raise FlowError(f"the router's log gives {from_log} violations and {report} lists {from_report}")
+    return from_log
+
+
+def drc_violations(run_dir):
+    """Markers in the result databases of the kit's KLayout deck."""
+    databases = sorted(Path(run_dir).glob("*.lyrdb"))
+    if not databases:
+        raise FlowError(f"the DRC deck wrote no result database in {run_dir}")
+    merged = [path for path in databases if path.name.endswith("_full.lyrdb")]
+    total = 0
+    rules = {}
+    for database in merged or databases:
+        root = ElementTree.parse(database).getroot()
+        items = root.find("items")
+        if items is None:
+            raise FlowError(f"no items section in {database}")
+        for item in items.findall("item"):
+            category = (item.findtext("category") or "?").strip("'")
+            rules[category] = rules.get(category, 0) + 1
+            total += 1
+    return total, rules
+
+
+def sta_script(corner, results, liberty):
+    return f"""read_liberty {liberty}
+read_verilog {results / '6_final.v'}
+link_design sequencer
+read_spef {results / '6_final.spef'}
+read_sdc {SDC}
+puts "corner {corner}"
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+puts "== worst setup path"
+report_checks -path_delay max -sort_by_slack -format full_clock_expanded -digits 3
+puts "== worst hold path"
+report_checks -path_delay min -sort_by_slack -format full_clock_expanded -digits 3
+puts "== reset recovery"
+report_checks -rise_from [get_ports RST_N] -path_delay max -sort_by_slack -format full_clock_expanded -digits 4
+puts "== endpoints"
+report_checks -path_delay min_max -group_path_count 40 -format end -digits 3
+puts "== design rules"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "== setup"
+check_setup -verbose
+"""
+
+
+def parse_sta(text, corner):
+    setup = re.search(rf"^worst slack max {NUMBER}$", text, re.M)
+    hold = re.search(rf"^worst slack min {NUMBER}$", text, re.M)
+    if not setup or not hold:
+        raise FlowError(f"{corner}: no worst slack in the STA log")
+    recovery = text.split("== reset recovery", 1)[-1].split("== endpoints", 1)[0]
+    slack = re.search(rf"^\s*{NUMBER}\s+slack \((MET|VIOLATED)\)", recovery, re.M)
+    if not slack:
+        raise FlowError(f"{corner}: no path from RST_N in the STA log")
+
+    def worst_path(section):
+        part = text.split(section, 1)[-1]
+        start = re.search(r"^Startpoint: (.*)$", part, re.M)
+        end = re.search(r"^Endpoint: (.*)$", part, re.M)
+        return f"{start.group(1) if start else '?'} to {end.group(1) if end else '?'}"
+
+    rules = text.split("== design rules", 1)[-1].split("== setup", 1)[0]
+    checks = re.findall(r"^(u_window/B|u_strobe_gate/B|u_wwl_and/B) \(\w+\)\s+\S+\s+\S+\s+(-?[0-9.]+) "
+                        r"\((?:MET|VIOLATED)\)$",
+                        text.split("max_delay/setup group clk", 1)[-1].split("group strobe", 1)[0]
+                        + text.split("max_delay/setup group strobe", 1)[-1].split("== design rules", 1)[0],
+                        re.M)
+    if sorted(pin for pin, _ in checks) != sorted(PULSES):
+        raise FlowError(f"{corner}: the pulse width checks are not all in the STA log")
+    return {
+        "setup": float(setup.group(1)),
+        "hold": float(hold.group(1)),
+        "reset_slack": float(slack.group(1)),
+        "checks": checks,
+        "rule_violations": len(re.findall(r"\(VIOLATED\)", rules)),
+        "setup_path": worst_path("== worst setup path"),
+        "hold_path": worst_path("== worst hold path"),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", default=str(ROOT / "build" / "flow"))
+    parser.add_argument("--reuse", action="store_true", help="judge the last run again without rerunning the flow")
+    args = parser.parse_args()
+
+    start = time.monotonic()
+    work = Path(args.work).resolve()
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    python_exe = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    results = work / "results" / "ihp-sg13g2" / "sequencer" / "base"
+    reports = work / "reports" / "ihp-sg13g2" / "sequencer" / "base"
+    logs = work / "logs" / "ihp-sg13g2" / "sequencer" / "base"
+    drc_deck = pdk_root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+
+    try:
+        # Check the tools and inputs
+        for tool in ["make", "openroad", "sta", "yosys", "klayout"]:
+            if not shutil.which(tool):
+                raise FlowError(f"{tool} is not on the PATH")
+        for path, what in [(flow_home / "Makefile", "flow Makefile"), (CONFIG, "flow configuration"),
+                           (SDC, "constraints"), (RTL, "RTL"), (drc_deck, "kit DRC deck"),
+                           (python_exe, "Python with the klayout module")]:
+            require(path, what)
+        # Keep the delay cells and the drivers that the RTL places by name. The flops
+        # and gates stay free, because the clock tree must reconnect the flops.
+        keep = sorted(name for cell, name in INSTANCE.findall(RTL.read_text()) if KEPT_TYPES.match(cell))
+        if not keep:
+            raise FlowError(f"no delay or driver cells instantiated in {RTL}")
+        work.mkdir(parents=True, exist_ok=True)
+
+        # Run the stock flow from synthesis to the final GDS
+        if not args.reuse:
+            for folder in ["logs", "objects", "reports", "results"]:
+                shutil.rmtree(work / folder, ignore_errors=True)
+            print(f"running the flow on {RTL.relative_to(ROOT)} with {len(keep)} delay and driver cells kept", flush=True)
+            env = dict(os.environ, SEQUENCER_KEEP_CELLS=" ".join(keep), PDK_ROOT=str(pdk_root))
+            for tool, variable in [("openroad", "OPENROAD_EXE"), ("sta", "OPENSTA_EXE"), ("yosys", "YOSYS_EXE")]:
+                if shutil.which(tool):
+                    env.setdefault(variable, shutil.which(tool))
+            run(["make", "-f", flow_home / "Makefile", f"FLOW_HOME={flow_home}", f"DESIGN_CONFIG={CONFIG}",
+                 f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"], work / "flow.log", work, FLOW_LIMIT, env)
+        for name in ["6_final.gds", "6_final.v", "6_final.spef", "6_final.odb"]:
+            require(results / name, f"flow result {name}")
+
+        # Count the cells of the routed netlist
+        netlist = (results / "6_final.v").read_text()
+        cells = len(re.findall(r"^\s*sg13g2_\w+\s+\S+\s*\(", netlist, re.M))
+        print(f"{cells} cells in the routed netlist", flush=True)
+
+        # Read the detailed router's violations
+        routed = route_violations(logs / "5_2_route.log", reports / "5_route_drc.rpt")
+        print(f"{routed} violations left by the detailed router", flush=True)
+
+        # Run the kit's DRC deck on the routed GDS, one thread. The global density rules
+        # run apart, so that their share of the count is seen; both parts are counted.
+        markers = {}
+        for part, switch in [("rules", "--no_density"), ("density", "--density_only")]:
+            print(f"running the kit's KLayout DRC deck, {part}", flush=True)
+            drc_dir = work / "drc" / part
+            shutil.rmtree(drc_dir, ignore_errors=True)
+            drc_dir.mkdir(parents=True)
+            try:
+                run([python_exe, drc_deck, f"--path={results / '6_final.gds'}", "--topcell=sequencer",
+                     f"--run_dir={drc_dir}", "--mp=1", "--density_thr=1", switch],
+                    work / f"drc_{part}.log", work, DRC_LIMIT)
+            except FlowError as error:
+                # The deck exits 1 when it finds violations; only a missing database is a failure
+                if not list(drc_dir.glob("*.lyrdb")):
+                    raise
+                print(f"  the deck reported violations ({str(error).splitlines()[0]})", flush=True)
+            markers[part], rules = drc_violations(drc_dir)
+            for rule, count in sorted(rules.items()):
+                print(f"  {rule}: {count}")
+        print(f"{markers['rules']} DRC markers outside the density rules, {markers['density']} density markers",
+              flush=True)
+
+        # Time each corner with only its own Liberty loaded
+        timing = {}
+        for corner, liberty in LIBERTY.items():
+            print(f"timing the routed block at the {corner} corner", flush=True)
+            script = work / f"sta_{corner}.tcl"
+            script.write_text(sta_script(corner, results, pdk_root / "ihp-sg13g2" / "libs.ref"
+                                         / "sg13g2_stdcell" / "lib" / liberty))
+            log = work / f"sta_{corner}.log"
+            run(["sta", "-no_init", "-no_splash", "-exit", script], log, work, STA_LIMIT)
+            timing[corner] = parse_sta(log.read_text(errors="replace"), corner)
+            result = timing[corner]
+            print(f"  setup {result['setup']:.3f} ns, {result['setup_path']}")
+            print(f"  hold {result['hold']:.3f} ns, {result['hold_path']}")
+            for pin, slack in result["checks"]:
+                print(f"  {PULSES[pin]} width check at {pin}: slack {float(slack):.3f} ns")
+            print(f"  {result['rule_violations']} slew, capacitance or fanout violations")
+    except (FlowError, OSError) as error:
+        print(f"seq_flow failed: {error}", file=sys.stderr)
+        return 1
+
+    # Take the worse corner for each figure
+    setup_corner = min(timing, key=lambda corner: timing[corner]["setup"])
+    hold_corner = min(timing, key=lambda corner: timing[corner]["hold"])
+    recovery = re.search(r"set reset_recovery ([0-9.]+)", SDC.read_text())
+    if not recovery:
+        print(f"seq_flow failed: no reset_recovery in {SDC}", file=sys.stderr)
+        return 1
+    needed = max(float(recovery.group(1)) - result["reset_slack"] for result in timing.values())
+    print(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
+    print(f"RST_N needs {needed:.3f} ns before CLK, constrained to {float(recovery.group(1)):.3f} ns")
+    print(f"cell_count = {cells}")
+    print(f"route_violations = {routed}")
+    print(f"drc_violations = {markers['rules'] + markers['density']}")
+    print(f"drc_density_markers = {markers['density']}")
+    print(f"setup_slack_ns = {timing[setup_corner]['setup']:.4f}")
+    print(f"hold_slack_ns = {timing[hold_corner]['hold']:.4f}")
+    print(f"reset_recovery_ns = {needed:.4f}")
+    print(f"flow_minutes = {(time.monotonic() - start) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Strobe path of the synthesised sequencer
+
+Cuts the fan-in cone of STROBE out of the sequencer's SPICE netlist, from DONE
+and the read line, so that the column benches strobe through the very gates
+that the macro has.
+"""
+import argparse
+import sys
+
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO"}
+SUPPLIES = {"VDDL", "VSS"}
+
+
+class ConeError(Exception):
+    pass
+
+
+def read_subcircuits(path):
+    """Pin lists of every .subckt, and the instance lines of the top one."""
+    pins, top, instances = {}, None, []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                pins[words[1]] = words[2:]
+                if top is None:
+                    top = words[1]
+            elif words[0].lower() == ".ends":
+                continue
+            elif words[0][0] in "Xx":
+                instances.append(words)
+    return pins, instances
+
+
+def cone(instances, cell_pins, output, cuts):
+    """Instances in the fan-in cone of net output, stopping at the nets in cuts."""
+    drivers = {}
+    for words in instances:
+        name, nodes, kind = words[0], words[1:-1], words[-1]
+        if kind not in cell_pins:
+            raise ConeError(f"{name}: no pin list for {kind}")
+        for pin, node in zip(cell_pins[kind], nodes):
+            if pin in OUTPUT_PINS:
+                drivers[node] = words
+
+    picked, pending = {}, [output]
+    while pending:
+        net = pending.pop()
+        if net in cuts or net in SUPPLIES:
+            continue
+        if net not in drivers:
+            raise ConeError(f"net {net} has no driver inside the sequencer")
+        words = drivers[net]
+        if words[0] in picked:
+            continue
+        picked[words[0]] = words
+        kind = words[-1]
+        for pin, node in zip(cell_pins[kind], words[1:-1]):
+            if pin not in OUTPUT_PINS:
+                pending.append(node)
+    return list(picked.values())
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("sequencer", help="sequencer SPICE netlist of kit cells")
+    parser.add_argument("cells", help="sg13g2_stdcell.spice")
+    parser.add_argument("output", help="SPICE file to write")
+    args = parser.parse_args()
+
+    try:
+        cell_pins, _ = read_subcircuits(args.cells)
+        _, instances = read_subcircuits(args.sequencer)
+        picked = cone(instances, cell_pins, "STROBE", {"DONE", "read_line"})
+    except (ConeError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    lines = ["* strobe path cut from the synthesised sequencer by scripts/strobe_path.py",
+             ".subckt strobe_path DONE read_line STROBE VDDL VSS"]
+    for words in sorted(picked):
+        lines.append(" ".join(words))
+        print(f"  {words[0]} {words[-1]}")
+    lines.append(".ends strobe_path")
+    with open(args.output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"wrote {args.output}: {len(picked)} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
