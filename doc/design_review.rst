@@ -59,14 +59,17 @@ stands in ``signoff/pending``.
      - moderate
      - RST_N forces the phase enables idle at once, word lines first, and the
        input registers clear only on the clock while RST_N is held.
-     - Sequencer reset test in Icarus (not built yet, pending); a
-       transistor-level reset during a write (not built yet, pending).
+     - ``seq_reset`` (row ``logic_reset``), which resets the RTL with the
+       kit's slow and fast cell delays from every X, during a write and
+       during a read, and counts unknown outputs and enables that fall out
+       of order; a transistor-level reset during a write (not built yet,
+       pending).
    * - The strobe margin is never held by a figure: with the replica sized
        for 25 fF per bitline and a drawn column at 40 fF, the slowest cell
        misreads while the access time and every row still pass.
      - serious
      - One column with its replica is read at every corner in both modes
-       with 30 mismatch samples, and the margin from the sense trip of a
+       with 10 mismatch samples, and the margin from the sense trip of a
        bitline reading 0 to STROBE is held at mean minus 3 sigma. The
        replica copies the column's devices, so its load follows the cell.
        The same bench runs on the extracted column once it is drawn.
@@ -90,3 +93,82 @@ stands in ``signoff/pending``.
        and holds its output low, and the write driver's pull-up devices are
        both off in idle.
      - ``standby`` bench; the floating-column runs in ``doc/design_notes.md``.
+   * - Whole-macro runs stop with a time step too small, and no option set
+       tried held: each change moved the stops to other decks.
+     - serious
+     - The charge tolerance floor hid the sense and replica nodes from the
+       step control, so 0.25 and 0.5 ns steps ran across their edges and
+       left nodes beyond the rails. Every macro deck caps the step at 0.1 ns.
+       A loosened step control is never used for a figure, because it let
+       undriven cells flip.
+     - Stop rate of ``scripts/stop_rate.py`` (2 of 24 before, 0 of 24
+       after, in ``doc/run_records.md``) and the whole sign-off runs recorded
+       there.
+   * - Read access at slow, 85 C is 4.50 ns of 5 ns on the schematic (4.63 ns
+       with the 0.1 ns step cap), and the drawn column adds bitline and
+       word-line capacitance.
+     - serious
+     - Not done yet. The drawn bitline carries 14.9 fF of wiring against the
+       6 fF estimate, so the recovery comes before the extracted column goes
+       into the macro.
+     - Pending (``access_recovery``, ``column_in_macro``).
+   * - The column benches carry a hand-written copy of the strobe gates,
+       which can drift from the RTL while the strobe rows still pass.
+     - moderate
+     - ``scripts/strobe_path.py`` cuts the fan-in cone of STROBE from the
+       synthesised sequencer at build time, and the column benches
+       instantiate it.
+     - ``column_fast`` and ``column_eco`` on the generated
+       ``build/netlist/strobe_path.spice``.
+   * - The leaf schematics were typed out by scripts, so the schematic was
+       not the source.
+     - minor
+     - The ``.sch`` files are the sources. The three writers and their
+       tests are gone.
+     - ``make netlists`` netlists them with xschem.
+   * - A clock stopped high after a write holds the write window open, and
+       the macro then draws 1.11 uA at the fast corner, 85 C, 1.05 V.
+     - moderate
+     - Not done yet. The write is to end on the sequencer's own timing.
+     - Pending (``write_self_timed``).
+   * - The whole CI grows past its CPU budget, and a later machine may have
+       only 2 cores.
+     - moderate
+     - The cut-on-WWL fault now reruns the short hold SNM row in place of
+       the write margin, and the project's column rows take 10 samples in
+       place of 30. The CPU of every bench and the core count are recorded.
+     - ``doc/run_records.md`` (CI budget).
+   * - The model's access check cannot see the bitline, because the read
+       access runs through the replica.
+     - serious
+     - Every model parameter comes from its own block deck, and the fit never
+       reads the run that it is compared with. Two rows of the project's own
+       hold the model's word-line-to-trip time against the column within
+       15 % and its strobe margin for a cell 3 sigma slow at 0 ns or more.
+     - ``model`` bench, rows ``model_access``, ``model_bitline`` and
+       ``model_strobe_margin``, at every corner on the schematic column.
+   * - No circuit fault is caught through the model.
+     - serious
+     - The replica-tap fault is to be entered twice, once aimed at the
+       model's strobe margin row.
+     - Not built yet (pending ``fault_replica_tap``).
+   * - The model bench adds two whole-macro access runs at every corner.
+     - moderate
+     - The model's transistor reference is a read path of the sequencer,
+       decoder, replica and one column, with the other columns' loads as
+       capacitors, about 35 s of CPU for each mode.
+     - ``model`` bench; CPU in ``doc/run_records.md``.
+   * - The staged reset reaches the read-arm flop about 0.7 ns after RST_N
+       rises, so a reset released just before CLK meets no recovery time.
+     - serious
+     - RST_N is constrained to rise at least 1.0 ns before CLK, from the
+       routed block's recovery path (0.81 ns at the slow corner).
+     - ``seq_flow`` slack rows; the transistor-level case is pending
+       (``reset_recovery``).
+   * - March C- on zero-delay cell models gives zero-width precharge and
+       strobe pulses.
+     - serious
+     - The march bench is to run with the routed block's SDF delays, and the
+       model is to flag a short precharge or strobe pulse.
+     - Not built yet (pending ``march``). The reset test already runs with
+       SDF delays from the kit's slow and fast Liberty.

@@ -5,19 +5,23 @@ cd "$(dirname "$0")/.."
 
 # install missing tools from the distribution
 export DEBIAN_FRONTEND=noninteractive
+declare -A package=([ngspice]=ngspice [xschem]=xschem [yosys]=yosys [make]=make [iverilog]=iverilog
+  [verilator]=verilator [magic]=magic [netgen]=netgen-lvs [klayout]=klayout)
 need=()
-for tool in ngspice xschem yosys make; do
-  command -v "$tool" >/dev/null || need+=("$tool")
+for tool in "${!package[@]}"; do
+  command -v "$tool" >/dev/null || need+=("${package[$tool]}")
 done
 if [ ${#need[@]} -gt 0 ]; then
   echo "installing ${need[*]}"
   apt-get update -q
   apt-get install -y -q "${need[@]}"
 fi
-if ! command -v signoff >/dev/null; then
-  echo "signoff is not installed; it is needed for every bench and the sign-off run"
-  exit 1
-fi
+for tool in signoff openroad sta; do
+  if ! command -v "$tool" >/dev/null; then
+    echo "$tool is not installed; the sign-off run needs it"
+    exit 1
+  fi
+done
 
 # make the Python environment that the Makefile puts first on PATH
 if [ ! -x build/venv/bin/python3 ]; then

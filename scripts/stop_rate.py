@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Stop rate of the macro's read path in ngspice
-
-Runs N variants of a reduced macro deck (sequencer, decoder, replica and two
-columns, the other columns' gate loads as capacitors) that differ only in the
-clock phase and the data, and counts the variants that ngspice stops with a
-time step too small. One option set or circuit at a time; the rate, not one
-deck, says whether a change holds.
-"""
+"""Stop rate of the macro's read path in ngspice"""
 import argparse
 import csv
 import os

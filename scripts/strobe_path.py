@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Strobe path of the synthesised sequencer
-
-Cuts the fan-in cone of STROBE out of the sequencer's SPICE netlist, from DONE
-and the read line, so that the column benches strobe through the very gates
-that the macro has.
-"""
+"""Strobe path cut from the synthesised sequencer"""
 import argparse
 import sys
 

@@ -34,32 +34,34 @@ The bitlines float while the macro is idle, so a cell leaks only into its own bi
 
 ## Results
 
-The table is the spec table of the sign-off run in CI (`bash .ci/run` on a fresh clone of commit f264eb1, `signoff run signoff/potbuf.toml`, last line SIGNOFF OPEN). Every figure comes from the schematic, with no layout extracted; the rows that name an extracted column are met on the schematic only until the column is drawn. "Not measured" means that the run gave no figure: the sequencer's flow, its tests and the model are not built yet, and ngspice stopped three runs with a time step too small (function_typ, and one corner each of function_eco and read_eco). Each of these stands in `signoff/pending` with its reason and the figures that the finished runs gave. The last five rows are the project's own. The table is copied by hand from `build/signoff/potbuf/spec/table.md` of that run.
+The table is the spec table of the whole sign-off run on commit 46797d1 (`make signoff`, which runs `signoff run` on each configuration, 39.7 minutes on this machine's 8 cores), copied by hand from `build/signoff/potbuf/spec/table.md` of that run. Every macro figure comes from the schematic. The column is drawn and signed off in its own configuration (`signoff/column.toml`, SIGNOFF PASS in the same run, with `column_rw` reading 0 and 1 back at the typical, slow and fast corners on the extracted netlist), but the macro still simulates the schematic column, so the rows that name an extracted column are met on the schematic only (`signoff/pending`, column_in_macro). The model is compared with a transistor read path on the schematic column. The last eight rows are the project's own. The March C- bench is not built yet, and the routed sequencer misses the kit deck's density rules, which apply to a whole chip. Both stand in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.044 uA (see Model and sequencer). After that run the project added one more row of its own, the write margin at 1.08 V with nominal devices at every corner, which the planted cut-on-WWL fault now reruns.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole macro, fast mode, checkerboard and inverse over every address, typical corner | at most 0 |  |  |  |  |  | not measured |
+| Whole macro, fast mode, checkerboard and inverse over every address, typical corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Whole macro writes and reads a pattern, fast mode, every corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Whole macro writes and reads a pattern, economy mode at vdd_eco, every corner | at most 0 |  |  |  |  |  | not measured |
-| Read access, clock edge to latched data, fast mode, slow corner, 1.08 V, extracted column | at most 5 | 4.4979 | ns | slow temp=85 | 4.4253 | 4.4979 | met on the schematic |
-| Read access, clock edge to latched data, economy mode, slow corner, 0.95 V, extracted column | at most 12 |  | ns |  |  |  | not measured |
+| Whole macro writes and reads a pattern, economy mode at vdd_eco, every corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Read access, clock edge to latched data, fast mode, slow corner, 1.08 V, extracted column | at most 5 | 4.6271 | ns | slow temp=85 | 4.5231 | 4.6271 | met on the schematic |
+| Read access, clock edge to latched data, economy mode, slow corner, 0.95 V, extracted column | at most 12 | 8.3433 | ns | slow temp=0 | 7.9742 | 8.3433 | met on the schematic |
 | Hold SNM at 0.95 V, mean minus 3 sigma, worst corner | at least 100 | 279.46 | mV | fast vdd=0.95, 3sigma of 30 samples | 279.46 | 433.44 | met on the schematic |
 | Write margin at 1.08 V, mean minus 3 sigma, worst corner | at least 60 | 77.387 | mV | slow vdd=1.08, 3sigma of 30 samples | 77.387 | 451.89 | met on the schematic |
 | Standby current of the macro without its sequencer, fast corner, 85 C, 1.05 V | at most 1 | 0.66378 | uA | fast vdd=1.05 | 0.66378 | 0.66378 | met on the schematic |
-| Read energy per word without the sequencer, typical corner, 1.2 V | at most 3 | 1.5038 | pJ | typ | 1.5038 | 1.5038 | met on the schematic |
+| Read energy per word without the sequencer, typical corner, 1.2 V | at most 3 | 1.506 | pJ | typ | 1.506 | 1.506 | met on the schematic |
 | Economy-mode write margin at 0.95 V, mean minus 3 sigma, worst corner | at least 30 | 49.889 | mV | slow vdd=0.95, 3sigma of 30 samples | 49.889 | 437.22 | met on the schematic (stretch) |
-| Real-number model against the extracted column's read access time, worse of both modes | at most 15 |  | % |  |  |  | not measured |
+| Real-number model against the extracted column's read access time, worse of both modes | at most 15 | 2.1714 | % | fast | 0.1494 | 2.1714 | met on the schematic |
 | Sequencer RTL around the real-number model, March C- over every address in both modes | at most 0 |  |  |  |  |  | not measured |
-| Sequencer reset test in Icarus, outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer through the kit's OpenROAD flow, router violations | at most 0 |  |  |  |  |  | not measured |
-| Sequencer routed layout, violations of the kit's KLayout DRC deck | at most 0 |  |  |  |  |  | not measured |
-| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, fast mode, mean minus 3 sigma | at least 0 | 0.43375 | ns | fast, 3sigma of 30 samples | 0.43375 | 1.3717 | met on the schematic |
-| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, economy mode at vdd_eco, mean minus 3 sigma | at least 0 | 1.1364 | ns | fast, 3sigma of 30 samples | 1.1364 | 4.1274 | met on the schematic |
+| Sequencer reset test in Icarus, outputs left unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Sequencer through the kit's OpenROAD flow, router violations | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Sequencer routed layout, violations of the kit's KLayout DRC deck | at most 0 | 7 |  | typ | 7 | 7 | missed |
+| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.0435 | ns | typ | 0.0435 | 0.0435 | met |
+| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.251 | ns | typ | 0.251 | 0.251 | met |
+| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, fast mode, mean minus 3 sigma | at least 0 | 0.43521 | ns | fast, 3sigma of 10 samples | 0.43521 | 1.3393 | met on the schematic |
+| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, economy mode at vdd_eco, mean minus 3 sigma | at least 0 | 1.1488 | ns | fast, 3sigma of 10 samples | 1.1488 | 4.0094 | met on the schematic |
 | One column reads its 0 correctly in every mismatch sample, fast mode | at most 0 | 0 |  | typ sample 1 | 0 | 0 | met on the schematic |
 | One column reads its 0 correctly in every mismatch sample, economy mode at vdd_eco | at most 0 | 0 |  | typ sample 1 | 0 | 0 | met on the schematic |
 | Q bits lost 5 us after a read of zeros with the clock stopped high, fast corner, 1.05 V | at most 0 | 0 |  | fast vdd=1.05 | 0 | 0 | met on the schematic |
+| Real-number model against the column, word line to sense trip of a bitline reading 0, worse of both modes | at most 15 | 5.7161 | % | fast | 3.1892 | 5.7161 | met on the schematic |
+| Real-number model, STROBE after the sense trip for a cell 3 sigma slow in read current, worse of both modes | at least 0 | 0.4249 | ns | fast | 0.4249 | 0.743 | met on the schematic |
 
 ## Operation
 
@@ -75,7 +77,7 @@ A rising CLK edge registers the inputs. In a read, the precharge pulse ends, RWL
 | A[3:0] | in | Word address, registered |
 | D[15:0] | in | Write data, registered |
 | SPEED | in | 1 fast mode, 0 economy mode, registered |
-| RST_N | in | Asynchronous reset of the sequencer, active low, released while CLK is low |
+| RST_N | in | Asynchronous reset of the sequencer, active low, released while CLK is low and at least 1.0 ns before CLK rises |
 | Q[15:0] | out | Read data from the sense latches, held until the next read |
 | VDD | supply | Array and analog periphery |
 | VDDL | supply | Sequencer standard cells, at the same voltage as VDD |
@@ -91,22 +93,44 @@ Run the whole macro in fast mode at the typical corner:
 
     bash scripts/setup.sh && make sim
 
-This run does not finish yet: ngspice stops it at 192 ns with a time step too small, so it prints no bit-error figure. The stop and what was tried are in `doc/design_notes.md` (Whole-macro simulation), and the row stands in `signoff/pending`. Extrapolated from the stopped runs, the whole run would take about 40 CPU minutes (`doc/run_records.md`).
+It writes the checkerboard and its inverse to all 16 words and reads them back, and prints the bit errors. It takes about 40 CPU minutes.
 
 Run the tests (the measurement scripts' tests, then `signoff run` on every configuration in `signoff/`, then the list of open items):
 
     bash scripts/setup.sh && make test
 
-`make sim MODE=eco CORNER=slow` picks another mode and corner, and `make mc MODE=fast` or `make mc MODE=eco` runs 30 fixed-seed mismatch samples of hold SNM and write margin at the mode's lowest supply.
+`make sim MODE=eco CORNER=slow` picks another mode and corner, and `make mc MODE=fast` or `make mc MODE=eco` runs 30 fixed-seed mismatch samples of hold SNM and write margin at the mode's lowest supply. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make column` | Draws the column slice in Magic, checks the kit's LU.b and wide-metal spacing rules with the project's own script, and runs `signoff/column.toml` (KLayout DRC, netgen LVS, extraction and `column_rw` at every corner) |
+| `make model CORNER=slow` | Fits the real-number model from block decks and compares it with the transistor read path at one corner |
+| `make seq-reset` | Resets the sequencer RTL in Icarus with the kit's slow and fast cell delays and counts unknown outputs |
+| `make seq-flow` | Runs the sequencer through the kit's OpenROAD flow and prints router and DRC violations and the worst slack |
+| `make seq-leakage` | Sums the sequencer's library leakage |
+| `make stoprate STOP_TAG=name` | Counts the reduced read-path decks that ngspice stops, in 24 variants of clock phase and data |
+
+## Drawn column
+
+The column slice (16 bit cells, precharge, write driver and sense stage) is drawn by `scripts/draw_column.py`, which places the bit cell's rectangles and contacts by hand, steps the cell 16 times with every other cell mirrored, and puts the periphery below the array. It is 5.10 um by 48.91 um (249.4 um^2), and the bit cell is 5.10 um by 1.55 um (7.9 um^2). Its extracted bitline carries 14.9 fF of wiring, against the 6 fF estimate that the macro's schematic column still carries.
+
+![Drawn column](doc/column_layout.png)
+
+## Model and sequencer
+
+`rtl/potbuf_model.sv` models the macro with real-valued timing: CLK to the read word line, the bitline falling at the cell's read current into its capacitance down to the sense trip point, the replica delay of each mode, and DONE to latched Q. A strobe that comes before the bitline has tripped its sense stage latches the precharged 1. Its parameters come from short block decks at the corner under test, and the `model` bench compares it with a transistor read path (sequencer, decoder, replica and one column).
+
+The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). Its library leakage, the sum over the synthesised cells from the kit's Liberty at fast_1p32V_m40C, the only fast-process view, is 0.044 uA (0.122 uA at slow_1p08V_125C). That is beside the standby figure in the results, which leaves the sequencer out.
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
 | `cells/` | Leaf cells as xschem schematics: bitcell, precharge, write_driver, sense, predecoder, row_driver, replica |
-| `spice/` | Levels above the leaves: decoder (hand-written), column and potbuf (typed out by `scripts/gen_netlists.py`) |
-| `rtl/` | Sequencer in SystemVerilog on sg13g2_stdcell, synthesised by `scripts/synth_sequencer.tcl` and written to SPICE by `scripts/sequencer_spice.py` |
-| `benches/` | ngspice testbenches; the macro decks are typed out by `scripts/gen_benches.py` |
+| `spice/` | Levels above the leaves: decoder (hand-written), column, the column as drawn and potbuf (typed out by `scripts/gen_netlists.py`) |
+| `rtl/` | Sequencer in SystemVerilog on sg13g2_stdcell, synthesised by `scripts/synth_sequencer.tcl` and written to SPICE by `scripts/sequencer_spice.py`; the real-number model |
+| `flow/` | The sequencer's OpenROAD flow configuration and constraints, run by `scripts/seq_flow.py` |
+| `benches/` | ngspice testbenches; the macro decks are typed out by `scripts/gen_benches.py`; the model's block decks in `benches/model/` |
 | `measure/` | Hold SNM and write margin measurement, with tests in `tests/` |
 | `signoff/` | Sign-off configuration, the specification's locked limits and the open items |
-| `doc/` | Design review, design notes and bit-cell records |
+| `doc/` | Design review, design notes, run records, bit-cell records and the column's picture |

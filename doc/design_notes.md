@@ -65,3 +65,23 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 **Trapezoidal integration read a word wrong.** A fourth whole sign-off run with `method=trap klu rshunt=1e12 abstol=1e-10` stopped `pattern_fast` at fast at 82 ns and `pattern_eco` at fast at 319 ns, and `pattern_eco` at typ read the eight ones of one word as zeros, where the gear runs of the first two whole runs had read every word correctly. The run was ended by hand about 10 minutes in, and the wrong word was not examined further. The options went back to `method=gear klu rshunt=1e12`, the set of the second whole run, whose three stops are deterministic (the stop of `access_eco` at slow, 0 C recurred at the same instant, 163.086 ns, when that deck was run again with every node saved) and stand in `signoff/pending` with the figures of the runs that finished. The cause of the stops is not found.
 
 After the fifth whole run, the `access_eco` deck at slow, 0 C that stops at 163 ns under these options was run twice more with one change each: a maximum step of 0.1 ns in place of 0.5 ns, and `reltol=1e-4`. Both ran to the end with no bit error, at 8.34 and 8.18 ns. Neither has been tried on the other stopped decks or in a whole run; `reltol=1e-4` doubled the time points of a pattern deck before (above), and a shorter maximum step costs time in the idle stretches.
+
+**The step control did not see the sense and replica nodes, so steps of 0.25 ns ran across their edges.** A reduced deck (`scripts/stop_rate.py`: the sequencer, decoder, replica and two columns, the other 14 columns' gate loads as capacitors, 15 cycles of reads and writes at a random clock phase and data) stopped in 2 of 24 variants at sf in fast mode with the project's options. Variant 7 stopped at 134.464 ns, 3.1 ns after the clock edge of a read, and stopped at the same instant when it was run again with every node saved. The last three accepted steps were each the full 0.25 ns. Within the last one the replica detector's output (RSB) rose from 0.08 to 0.66 V, RS fell from 1.08 to 0.89 V and the bitline fell from 0.33 to 0.16 V, and the accepted state had internal stack nodes beyond the rails (the sense latch's P1 at 1.33 V with VDD at 1.08 V, flop nodes at 1.25 V, decoder stack nodes at -0.19 to -0.28 V). From that state Newton failed at every step size. Each device's charge is held to the larger of 1e-3 of itself and the charge tolerance (`chgtol`, 1e-14 C), and no device in this macro carries more than a few fC, so the step control judged every small node against a floor ten or more times its own swing. An 8-stage inverter chain shows it: 46 time points at the default, 79 with `chgtol=1e-16` and 120 with `1e-18`, with the same delay within 2 ps. The same deck with the macro instance placed ahead of the sources ran to its end, so the instant of a stop depends on round-off, which is why single decks came and went under every option tried before. A tighter `chgtol=1e-15` ran the variant that had stopped to its end, at 2.1 times the points and 1.7 times the CPU, which the CI budget cannot carry. A 0.1 ns maximum step, in place of 0.25 ns in fast mode and 0.5 ns in economy mode, gave 0 stops in 24 variants at sf in fast mode for 1.7 % more CPU, and in economy mode at the fast corner it ran to its end the variant that had stopped at 0.5 ns (run records, Stop rate). At 0.5 ns another economy variant at the fast corner finished but read bit 0 of word 14 as 0 in all four reads after writing a 1 over a 0, where the same variant at 0.1 ns read every bit correctly: a long step also made a wrong write. Every macro deck now caps the step at 0.1 ns. The cap tightens the step control and loosens nothing. It also moved the fast-mode read access at the slow corner from 4.43 and 4.50 ns to 4.52 and 4.63 ns at 0 and 85 C (first whole sign-off run with the cap), so the longer steps had read the access about 0.1 ns short, and only 0.37 ns of the 5 ns limit is left before the drawn column goes in.
+
+**A loosened step control flipped cells that nothing drove.** With `reltol=1e-4 trtol=70` a whole sign-off run read the eight ones of word 5 in `pattern_eco` at sf as zeros. The cell of row 5 in column 1, written correctly at 104.5 ns, jumped from Q = 0.95 V, QB = 0 to Q = 0.08 V, QB = 0.88 V within one 0.44 ns step at 155.48 ns, with its word lines off and its bitline at VDD, at the instant another cell of the same column flipped under its write. The earlier trap run with `abstol=1e-10` read one word of `pattern_eco` at typ wrong in the same way: sixteen cells holding ones in rows 0 and 10 of the even columns jumped to zero within one 0.437 ns step during a read of row 5. A latch that changes state within one step with nothing driving it is a solver artifact that the loose tolerance accepted, not a write disturb. No run that gives a figure uses `trtol` above 7, `abstol` above 1e-12 or `chgtol` above 1e-14.
+
+## Drawn column
+
+**The first missing-contact fault changed nothing.** Leaving out the contact from a cell's read stack to the bitline did not open anything, because that contact is shared with the mirrored neighbour. The planted fault now leaves out the Q gate-line contact of row 5, which belongs to that cell alone, and LVS reports 138 nets against 137.
+
+**The extracted bitline carries more wire than its estimate.** The drawn column's bitline has 14.9 fF of wiring (5.3 fF to VSS and 2.9 fF to VDD among it) against the schematic's 6 fF estimate, mostly from the Metal2 bitline running about 11 um through the periphery to the sense stage. It was 17.8 fF before the array's VSS track was moved away from the bitline. The macro still simulates the schematic column until the replica load is reset from this figure (pending `column_in_macro`).
+
+## Model and sequencer flow
+
+**The bitline capacitance from the charge into VSS was too small.** The part of the bitline's capacitance that returns through the VSS pin does not appear in that charge. The model's bitline capacitance is now the effective value that gives the column's word-line-to-trip time from its read current, 33.6 to 34.4 fF at every corner and mode.
+
+**Capacitors from device sizes doubled the other columns' loads.** The oxide-area estimate gave 21.1 fF of PRE_B load per column against 9.4 to 10.3 fF of switched charge in PSP, and made the model's transistor reference read 2.98 ns at typ in fast mode against 2.86 ns for the whole macro. The reference now takes each load from the switched charge of one column's port.
+
+**The clock tree narrowed the precharge window.** The flow's clock-tree builder put the first clock delay cell on a shorter branch as a sink, which cut the precharge window by about 0.1 ns (-0.104 ns slack at the fast corner). The flow joins that cell to the arm flop's leaf buffer after the tree is built.
+
+**The routed sequencer misses the kit deck's density rules.** Density minimums of 35 % Activ and 35 % on Metal1 to Metal5 apply to a whole chip. The 112 um block holds 14.8 % Activ and 8.5 to 21.9 % metal, and the stock fill reaches only TopMetal1 and TopMetal2, so the deck reports 7 density markers and nothing else. The row stays pending.

@@ -13,10 +13,33 @@ Times per run are taken from the run folders that `signoff run` leaves in `build
 | 3 | 41c9a56 | ended by hand after about 13 min | none | `pattern_fast` at sf stopped at 73 ns |
 | 4 | a8b2171 | ended by hand after about 10 min | none | with `method=trap` and `abstol=1e-10`: `pattern_fast` and `pattern_eco` at fast stopped at 82 and 319 ns, and `pattern_eco` at typ read 8 bits wrong |
 | 5 | f264eb1 | 25.7 min | SIGNOFF OPEN | the same three stops as run 2, now in `signoff/pending`; every other row met, the planted fault caught |
+| 6 | 46797d1 (`make signoff` in the work tree, not a clean clone) | 39.7 min | column SIGNOFF PASS, potbuf SIGNOFF FAIL | every macro run reached its end with the 0.1 ns step cap, and every row not pending was met; the cut-on-WWL fault, then aimed at the hold SNM row, was not counted as caught, because 10 of its 150 runs at the fast corner gave no value (the butterfly of a cell with no pull-down crosses once, which the SNM script refuses), so the fault went back to a write-margin row |
 
 The causes and changes between the runs are in `doc/design_notes.md` (Sequencer and decoder; Whole-macro simulation).
 
 Runs 2 and 5 use the same decks and options (the decks differ only in a comment line), and each run stopped at the same three instants, to the printed digit. Later commits change documentation only.
+
+## CPU time of run 6
+
+Elapsed minutes of all runs of each bench in run 6, summed from the run folders as above. The first 12 minutes of run 6 shared the machine with 6 stop-rate runs and about 30 short crossing runs, so the pattern benches read about a third high against run 5 (13.3 and 13.9 minutes a run against 10 to 11).
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| sim_fast | 1 | about 39 (13,817 time points) |
+| pattern_fast | 5 | 66.3 |
+| pattern_eco | 5 | 69.7 |
+| access_fast | 2 | 9.0 |
+| access_eco | 2 | 12.0 |
+| standby | 1 | 6.9 |
+| energy | 1 | 4.9 |
+| write_margin | 600 (both supplies) | 22.8 |
+| hold_snm | 300 | 1.2 |
+| column_fast, column_eco | 100 | 5.0 |
+| model | 5 | 12.1 |
+| seq_flow, seq_reset | 2 | 1.5 |
+| Total of the potbuf configuration | | about 250 |
+
+The drawn column's configuration took about 1 minute, and its planted fault 2 seconds.
 
 ## CPU time of each bench
 
@@ -49,6 +72,35 @@ The whole-macro transient `sim_fast` at typ made 3458 accepted time points in it
 Run 5 took 25.7 minutes of wall time, within the 30-minute aim, but only because `sim_fast` stopped after 11 minutes. `sim_fast` is the longest single run and starts first, so it sets the wall time: finished, it would take about 39 CPU minutes, and the whole CI run about 41 minutes, some 11 minutes over the aim. That is just under the 40-minute line for `sim_fast` alone.
 
 A cut is proposed here and not made: split the checkerboard-and-inverse run over every address into two decks of eight words each, run side by side, and take the row's figure as the sum of their bit errors. The row would keep its meaning (every address, both patterns, typical corner), and no single run would be longer than about 20 minutes. The runs of run 5 add up to 196 CPU minutes, or about 224 with `sim_fast` finished, which eight cores cannot finish in less than about 28 minutes, so the CI run would come to about 30 minutes at best. It needs a row whose figure is the sum of two benches, which the configuration does not give yet.
+
+## Stop rate
+
+`scripts/stop_rate.py` (`make stoprate`) runs a reduced deck of the read path in N variants that differ only in the clock phase and the data, and counts the variants that ngspice stops. The deck holds the synthesised sequencer, the decoder, the replica and two columns, with the other 14 columns' gate loads as capacitors taken from a charge integral of one schematic column at typ (10.3 fF on PRE_B, 11.0 fF on SEN_B, 7.1 fF on WE, 1.05 fF on STROBE, and 0.35, 1.15 and 0.51 fF a cell on RWL, WWL and WWLB). Each variant resets, writes three words and makes ten accesses, mostly reads, from seed N. Every run uses the options `method=gear klu rshunt=1e12` and one ngspice thread, on this machine's 8 cores shared with other work, so CPU times of runs made side by side vary by about 10 %.
+
+| Corner and mode | Maximum step | Other option | Variants | Stopped | Bit errors in finished runs | Mean points | CPU |
+|---|---|---|---|---|---|---|---|
+| sf, fast | 0.25 ns | | 24 | 2 (seed 7 at 134.464 ns, seed 18 at 85.755 ns) | 0 | 2672 | 83.6 min |
+| sf, fast | 0.25 ns | `chgtol=1e-15` | 7 (seeds 0 to 5 and 7, the others ended by hand) | 0 | 0 | 5615 | about 1.7 times the above (seeds 0 to 5: 356 to 370 s a variant) |
+| sf, fast | 0.1 ns | | 24 | 0 | 0 | 3067 | 85.0 min |
+| fast, economy | 0.5 ns | | 4 | 1 (seed 0 at 392.019 ns) | 4 (seed 2: bit 0 of word 14 after a write of 1) | 3123 | 15.3 min |
+| fast, economy | 0.1 ns | | 12 | 0 | 0 | 5584 | 55.5 min |
+
+The 0.1 ns step costs 1.7 % more CPU in fast mode and about 18 % more in economy mode (seeds 0 to 3 side by side: 258 s against 220 s a variant), because the extra points fall where the circuit is quiet and converge in few iterations. The macro decks took the 0.1 ns step on this table, and the whole sign-off runs below are the two whole runs with it.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings of the specified ranges, on the schematic with nominal devices (`signoff sim signoff/potbuf.toml BENCH --corner C --at ... --samples 0`, and `signoff/column.toml` for the drawn column on its extracted netlist), outside CI. Fast-mode benches run at 1.08 V and economy-mode benches at 0.95 V, the lowest supply of each mode. Every bench worked at every crossing, so no row was added.
+
+| Crossing | Strobe margin, fast (ns) | Strobe margin, economy (ns) | Write margin at 0.95 and 1.08 V (mV) | Hold SNM at 0.95 V (mV) | Drawn column at 0.95 and 1.08 V (bit errors) |
+|---|---|---|---|---|---|
+| ss, 0 C | 1.097 | 3.217 | 107.7, 134.0 | 399.1 | 0, 0 |
+| ff, 85 C | 0.705 | 1.663 | 378.7, 392.7 | 329.5 | 0, 0 |
+| sf, 0 C | 0.919 | 2.822 | 111.4, 136.6 | 404.7 | |
+| sf, 85 C | 0.919 | 2.621 | 222.5, 236.4 | 386.1 | |
+| fs, 0 C | 0.812 | 1.898 | 264.0, 286.2 | 368.9 | |
+| fs, 85 C | 0.827 | 1.861 | 373.8, 387.3 | 349.4 | |
+
+Every strobe-margin run read its 0 correctly. The drawn column's configuration has only the typical, slow and fast corners, so it was run at the slow and fast crossings alone.
 
 ## Other records
 
