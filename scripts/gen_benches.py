@@ -175,15 +175,9 @@ def header(title, run, save, initial=None):
               "Vvddl VDDL 0 {supply}",
               "Vbuf VBUF 0 {supply}",
               ""]
-    waves = stimulus(run)
     lines.append("* stimulus, each source behind a kit buffer; 2 kohm and 20 fF (40 ps) round the")
     lines.append("* corners of each 0.1 ns PWL edge; driven straight from the source, runs stopped on the buffer")
-    for name in waves.points:
-        low = name.lower()
-        lines.append(f"Vsrc_{low} src_{low} 0\n+ {waves.pwl(name, 'supply')}")
-        lines.append(f"Rsrc_{low} src_{low} edge_{low} 2k")
-        lines.append(f"Csrc_{low} edge_{low} 0 20f")
-        lines.append(f"Xin_{low} {name} edge_{low} VBUF 0 sg13g2_buf_1")
+    lines += source_lines(run)
     lines.append("")
     address = " ".join(f"A{b}" for b in range(4))
     data = " ".join(f"D{b}" for b in range(BITS))
@@ -201,7 +195,20 @@ def header(title, run, save, initial=None):
     return lines
 
 
-def power_up_state():
+def source_lines(run):
+    """PWL sources of every input, each rounded by RC and buffered by a kit cell."""
+    waves = stimulus(run)
+    lines = []
+    for name in waves.points:
+        low = name.lower()
+        lines.append(f"Vsrc_{low} src_{low} 0\n+ {waves.pwl(name, 'supply')}")
+        lines.append(f"Rsrc_{low} src_{low} edge_{low} 2k")
+        lines.append(f"Csrc_{low} edge_{low} 0 20f")
+        lines.append(f"Xin_{low} {name} edge_{low} VBUF 0 sg13g2_buf_1")
+    return lines
+
+
+def power_up_state(columns=range(BITS)):
     """Start every cell and sense latch in a set state.
 
     Without it the operating point leaves cells near their metastable point, and
@@ -213,7 +220,7 @@ def power_up_state():
         return ("0", "{supply}") if (CHECKERBOARD[row] >> column) & 1 else ("{supply}", "0")
 
     conditions = []
-    for column in range(BITS):
+    for column in columns:
         conditions += cell_conditions(inverse_checkerboard, [column])
         sense = f"xdut.xcolumn{column}.xsense"
         conditions.append(f"v({sense}.x)={{supply}}")

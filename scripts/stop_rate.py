@@ -13,8 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_benches import (BITS, CHECKERBOARD, ECONOMY, FAST, WORDS, Cycle, Run, cell_conditions,  # noqa: E402
-                         MAX_STEP_NS, ns, stimulus)
+from gen_benches import (BITS, ECONOMY, FAST, MAX_STEP_NS, WORDS, Cycle, Run, ns,  # noqa: E402
+                         power_up_state, source_lines)
 from gen_netlists import buses, wrap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,27 +107,15 @@ def deck(run, corner, options, step_ns):
     lines += ["", f".param supply={{{run.mode.supply}}}", ".csparam supply = {supply}",
               "Vvdd VDD 0 {supply}", "Vvddl VDDL 0 {supply}", "Vbuf VBUF 0 {supply}"]
 
-    # stimulus behind kit buffers, as in the macro decks
-    waves = stimulus(run)
-    for name in waves.points:
-        low = name.lower()
-        lines.append(f"Vsrc_{low} src_{low} 0\n+ {waves.pwl(name, 'supply')}")
-        lines.append(f"Rsrc_{low} src_{low} edge_{low} 2k")
-        lines.append(f"Csrc_{low} edge_{low} 0 20f")
-        lines.append(f"Xin_{low} {name} edge_{low} VBUF 0 sg13g2_buf_1")
+    # stimulus and power-up state as in the macro decks
+    lines += source_lines(run)
     lines.append(wrap(f"Xdut CLK CEN WEN {buses('A', count=4)} {buses('D', count=BITS)} SPEED RST_N "
                       f"{buses('Q', count=COLUMNS)} VDD VDDL 0 potbuf_slice"))
     for bit in range(COLUMNS):
         lines.append(f"Xload_q{bit} qload{bit} Q{bit} VBUF 0 sg13g2_buf_1")
         lines.append(f"Cwire_q{bit} Q{bit} 0 {Q_WIRE_FF}f")
 
-    # power-up state, as in the macro decks
-    def inverse_checkerboard(column, row):
-        return ("0", "{supply}") if (CHECKERBOARD[row] >> column) & 1 else ("{supply}", "0")
-    conditions = cell_conditions(inverse_checkerboard, range(COLUMNS))
-    for bit in range(COLUMNS):
-        conditions += [f"v(xdut.xcolumn{bit}.xsense.x)={{supply}}", f"v(xdut.xcolumn{bit}.xsense.xb)=0"]
-    lines.append(wrap(".ic " + " ".join(conditions)))
+    lines += power_up_state(range(COLUMNS))
 
     # reads checked on the slice's columns only
     memory, checks = {}, ["let errors = 0"]
