@@ -137,7 +137,9 @@ stands in ``signoff/pending``.
      - The cut-on-WWL fault now reruns the short hold SNM row in place of
        the write margin, and the project's column rows take 10 samples in
        place of 30. The CPU of every bench and the core count are recorded.
-     - ``doc/run_records.md`` (CI budget).
+       The run still costs 226.6 CPU minutes, 13 % over the 200-minute
+       budget, and the cuts that would close the gap are proposed there.
+     - ``doc/run_records.md`` (The CI budget, run 7).
    * - The model's access check cannot see the bitline, because the read
        access runs through the replica.
      - serious

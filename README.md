@@ -34,7 +34,7 @@ The bitlines float while the macro is idle, so a cell leaks only into its own bi
 
 ## Results
 
-The table is the spec table of the whole sign-off run on commit 46797d1 (`make signoff`, which runs `signoff run` on each configuration, 39.7 minutes on this machine's 8 cores), copied by hand from `build/signoff/potbuf/spec/table.md` of that run. Every macro figure comes from the schematic. The column is drawn and signed off in its own configuration (`signoff/column.toml`, SIGNOFF PASS in the same run, with `column_rw` reading 0 and 1 back at the typical, slow and fast corners on the extracted netlist), but the macro still simulates the schematic column, so the rows that name an extracted column are met on the schematic only (`signoff/pending`, column_in_macro). The model is compared with a transistor read path on the schematic column. The last eight rows are the project's own. The March C- bench is not built yet, and the routed sequencer misses the kit deck's density rules, which apply to a whole chip. Both stand in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.044 uA (see Model and sequencer). After that run the project added one more row of its own, the write margin at 1.08 V with nominal devices at every corner, which the planted cut-on-WWL fault now reruns.
+The table is the spec table of the CI run on commit 67ff06b (`bash .ci/run` on a clean clone, 36 minutes and 226.6 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 7), copied by hand from `build/signoff/potbuf/spec/table.md` of that run. Every macro figure comes from the schematic. The column is drawn and signed off in its own configuration (`signoff/column.toml`, SIGNOFF PASS in the same run, with `column_rw` reading 0 and 1 back at the typical, slow and fast corners on the extracted netlist), but the macro still simulates the schematic column, so the rows that name an extracted column are met on the schematic only (`signoff/pending`, column_in_macro). The model is compared with a transistor read path on the schematic column. The last eight rows are the project's own. The March C- bench is not built yet, and the routed sequencer misses the kit deck's density rules, which apply to a whole chip. Both stand in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.044 uA (see Model and sequencer).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,6 +62,7 @@ The table is the spec table of the whole sign-off run on commit 46797d1 (`make s
 | Q bits lost 5 us after a read of zeros with the clock stopped high, fast corner, 1.05 V | at most 0 | 0 |  | fast vdd=1.05 | 0 | 0 | met on the schematic |
 | Real-number model against the column, word line to sense trip of a bitline reading 0, worse of both modes | at most 15 | 5.7161 | % | fast | 3.1892 | 5.7161 | met on the schematic |
 | Real-number model, STROBE after the sense trip for a cell 3 sigma slow in read current, worse of both modes | at least 0 | 0.4249 | ns | fast | 0.4249 | 0.743 | met on the schematic |
+| Write margin at 1.08 V with nominal devices, every corner | at least 60 | 133.95 | mV | slow vdd=1.08 | 133.95 | 392.69 | met on the schematic |
 
 ## Operation
 
@@ -93,7 +94,7 @@ Run the whole macro in fast mode at the typical corner:
 
     bash scripts/setup.sh && make sim
 
-It writes the checkerboard and its inverse to all 16 words and reads them back, and prints the bit errors. It takes about 40 CPU minutes.
+It writes the checkerboard and its inverse to all 16 words and reads them back, and prints the bit errors. It takes about 36 CPU minutes.
 
 Run the tests (the measurement scripts' tests, then `signoff run` on every configuration in `signoff/`, then the list of open items):
 

@@ -14,32 +14,34 @@ Times per run are taken from the run folders that `signoff run` leaves in `build
 | 4 | a8b2171 | ended by hand after about 10 min | none | with `method=trap` and `abstol=1e-10`: `pattern_fast` and `pattern_eco` at fast stopped at 82 and 319 ns, and `pattern_eco` at typ read 8 bits wrong |
 | 5 | f264eb1 | 25.7 min | SIGNOFF OPEN | the same three stops as run 2, now in `signoff/pending`; every other row met, the planted fault caught |
 | 6 | 46797d1 (`make signoff` in the work tree, not a clean clone) | 39.7 min | column SIGNOFF PASS, potbuf SIGNOFF FAIL | every macro run reached its end with the 0.1 ns step cap, and every row not pending was met; the cut-on-WWL fault, then aimed at the hold SNM row, was not counted as caught, because 10 of its 150 runs at the fast corner gave no value (the butterfly of a cell with no pull-down crosses once, which the SNM script refuses), so the fault went back to a write-margin row |
+| 7 | 67ff06b (`bash .ci/run` on a clean clone, empty HOME) | 36 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | every macro run reached its end again, with the same figures as run 6 to the printed digit; both planted faults of the potbuf configuration and the missing contact of the column's were caught; open only March C- (not built) and the routed sequencer's density markers; 226.6 CPU minutes by the shell's `times` (225.5 user, 1.1 system), on 8 cores |
 
 The causes and changes between the runs are in `doc/design_notes.md` (Sequencer and decoder; Whole-macro simulation).
 
 Runs 2 and 5 use the same decks and options (the decks differ only in a comment line), and each run stopped at the same three instants, to the printed digit. Later commits change documentation only.
 
-## CPU time of run 6
+## CPU time of run 7
 
-Elapsed minutes of all runs of each bench in run 6, summed from the run folders as above. The first 12 minutes of run 6 shared the machine with 6 stop-rate runs and about 30 short crossing runs, so the pattern benches read about a third high against run 5 (13.3 and 13.9 minutes a run against 10 to 11).
+Elapsed minutes of all runs of each bench in run 7, summed from its run folders, with one ngspice thread a run and eight runs at a time, so they stand for CPU minutes. The whole run took 226.6 CPU minutes by the shell's `times`, which also counts the set-up, the tests and the layout checks.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| sim_fast | 1 | about 39 (13,817 time points) |
-| pattern_fast | 5 | 66.3 |
-| pattern_eco | 5 | 69.7 |
-| access_fast | 2 | 9.0 |
-| access_eco | 2 | 12.0 |
-| standby | 1 | 6.9 |
-| energy | 1 | 4.9 |
-| write_margin | 600 (both supplies) | 22.8 |
+| sim_fast | 1 | 36.2 (13,817 time points) |
+| pattern_fast | 5 | 49.8 |
+| pattern_eco | 5 | 62.5 |
+| access_fast | 2 | 9.1 |
+| access_eco | 2 | 12.8 |
+| standby | 1 | 6.8 |
+| energy | 1 | 4.7 |
+| write_margin | 610 (both supplies, and the nominal row) | 23.1 |
 | hold_snm | 300 | 1.2 |
-| column_fast, column_eco | 100 | 5.0 |
+| column_fast, column_eco | 100 | 5.7 |
 | model | 5 | 12.1 |
 | seq_flow, seq_reset | 2 | 1.5 |
-| Total of the potbuf configuration | | about 250 |
+| planted faults | 16 | 0.5 |
+| Total of the potbuf configuration | | 226.1 |
 
-The drawn column's configuration took about 1 minute, and its planted fault 2 seconds.
+The drawn column's configuration took under half a minute.
 
 ## CPU time of each bench
 
@@ -65,13 +67,13 @@ At the other corners in run 5, `pattern_fast` took 563 to 634 s, `pattern_eco` 6
 
 ## Time points per nanosecond
 
-The whole-macro transient `sim_fast` at typ made 3458 accepted time points in its first 192.3 ns, 18.0 per ns, with the 0.25 ns maximum step of the fast-mode decks. `pattern_fast` at typ made 17.5 per ns over 190 ns, and `pattern_eco` at typ 7.6 per ns over 475 ns with its 0.5 ns maximum step. At 18 points per ns the macro costs about 3.5 s of CPU per simulated ns at the typical corner.
+The whole-macro transient `sim_fast` at typ made 3458 accepted time points in its first 192.3 ns, 18.0 per ns, with the 0.25 ns maximum step of the fast-mode decks. `pattern_fast` at typ made 17.5 per ns over 190 ns, and `pattern_eco` at typ 7.6 per ns over 475 ns with its 0.5 ns maximum step. At 18 points per ns the macro costs about 3.5 s of CPU per simulated ns at the typical corner. With the 0.1 ns step cap, `sim_fast` at typ made 13,817 points over its 670 ns (20.6 per ns) in 36.2 minutes (run 7).
 
-## The CI budget and sim_fast
+## The CI budget
 
-Run 5 took 25.7 minutes of wall time, within the 30-minute aim, but only because `sim_fast` stopped after 11 minutes. `sim_fast` is the longest single run and starts first, so it sets the wall time: finished, it would take about 39 CPU minutes, and the whole CI run about 41 minutes, some 11 minutes over the aim. That is just under the 40-minute line for `sim_fast` alone.
+Run 7 cost 226.6 CPU minutes against a budget of 200, 13 % over, and took 36 minutes of wall time on 8 cores. On a 2-core machine the same run would take about 115 minutes, close to the 120-minute limit of a CI run. The macro benches take 182 of the 226 minutes. Against run 5 the run gained the model bench (12 minutes), the sequencer's flow and reset test (1.5), `sim_fast` running to its end (36 against 11 to its stop), and about 10 minutes of economy-mode pattern runs from the 0.1 ns step cap. It lost 10 minutes of column strobe runs (10 samples in place of 30) and 10 minutes of planted-fault runs (the cut-on-WWL fault now reruns a nominal row).
 
-A cut is proposed here and not made: split the checkerboard-and-inverse run over every address into two decks of eight words each, run side by side, and take the row's figure as the sum of their bit errors. The row would keep its meaning (every address, both patterns, typical corner), and no single run would be longer than about 20 minutes. The runs of run 5 add up to 196 CPU minutes, or about 224 with `sim_fast` finished, which eight cores cannot finish in less than about 28 minutes, so the CI run would come to about 30 minutes at best. It needs a row whose figure is the sum of two benches, which the configuration does not give yet.
+Cuts proposed here and not made, each of which keeps every row's corners, samples and words: one reset cycle in place of two at the start of each macro deck (about 9 minutes), a bisection of the write margin that stops at 5 mV in place of 1.4 mV (about 4 minutes), and a model bench whose sequencer block deck serves both modes (about 3 minutes). `sim_fast`, the longest single run at 36 minutes, sets the wall time on 8 cores.
 
 ## Stop rate
 
@@ -85,7 +87,7 @@ A cut is proposed here and not made: split the checkerboard-and-inverse run over
 | fast, economy | 0.5 ns | | 4 | 1 (seed 0 at 392.019 ns) | 4 (seed 2: bit 0 of word 14 after a write of 1) | 3123 | 15.3 min |
 | fast, economy | 0.1 ns | | 12 | 0 | 0 | 5584 | 55.5 min |
 
-The 0.1 ns step costs 1.7 % more CPU in fast mode and about 18 % more in economy mode (seeds 0 to 3 side by side: 258 s against 220 s a variant), because the extra points fall where the circuit is quiet and converge in few iterations. The macro decks took the 0.1 ns step on this table, and the whole sign-off runs below are the two whole runs with it.
+The 0.1 ns step costs 1.7 % more CPU in fast mode and about 18 % more in economy mode (seeds 0 to 3 side by side: 258 s against 220 s a variant), because the extra points fall where the circuit is quiet and converge in few iterations. The macro decks took the 0.1 ns step on this table, and runs 6 and 7 are the two whole runs with it, in which every macro run reached its end.
 
 ## Crossings
 
