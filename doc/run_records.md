@@ -15,6 +15,7 @@ Times per run are taken from the run folders that `signoff run` leaves in `build
 | 5 | f264eb1 | 25.7 min | SIGNOFF OPEN | the same three stops as run 2, now in `signoff/pending`; every other row met, the planted fault caught |
 | 6 | 46797d1 (`make signoff` in the work tree, not a clean clone) | 39.7 min | column SIGNOFF PASS, potbuf SIGNOFF FAIL | every macro run reached its end with the 0.1 ns step cap, and every row not pending was met; the cut-on-WWL fault, then aimed at the hold SNM row, was not counted as caught, because 10 of its 150 runs at the fast corner gave no value (the butterfly of a cell with no pull-down crosses once, which the SNM script refuses), so the fault went back to a write-margin row |
 | 7 | 67ff06b (`bash .ci/run` on a clean clone, empty HOME) | 36 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | every macro run reached its end again, with the same figures as run 6 to the printed digit; both planted faults of the potbuf configuration and the missing contact of the column's were caught; open only March C- (not built) and the routed sequencer's density markers; 226.6 CPU minutes by the shell's `times` (225.5 user, 1.1 system), on 8 cores |
+| 8 | b484540 (`bash .ci/run` on a clean clone, empty HOME) | 36 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | the same as run 7, figures equal to the printed digit; 222.4 CPU minutes by `times`, on 8 cores |
 
 The causes and changes between the runs are in `doc/design_notes.md` (Sequencer and decoder; Whole-macro simulation).
 
