@@ -3,6 +3,8 @@
 import argparse
 import sys
 
+from sequencer_spice import MappingError, read_cell_pins
+
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO"}
 SUPPLIES = {"VDDL", "VSS"}
 
@@ -11,23 +13,10 @@ class ConeError(Exception):
     pass
 
 
-def read_subcircuits(path):
-    """Pin lists of every .subckt, and the instance lines of the top one."""
-    pins, top, instances = {}, None, []
+def read_instances(path):
+    """Instance lines of a netlist, split into words."""
     with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                pins[words[1]] = words[2:]
-                if top is None:
-                    top = words[1]
-            elif words[0].lower() == ".ends":
-                continue
-            elif words[0][0] in "Xx":
-                instances.append(words)
-    return pins, instances
+        return [line.split() for line in handle if line.startswith(("X", "x"))]
 
 
 def cone(instances, cell_pins, output, cuts):
@@ -67,10 +56,10 @@ def main():
     args = parser.parse_args()
 
     try:
-        cell_pins, _ = read_subcircuits(args.cells)
-        _, instances = read_subcircuits(args.sequencer)
+        cell_pins, _ = read_cell_pins(args.cells)
+        instances = read_instances(args.sequencer)
         picked = cone(instances, cell_pins, "STROBE", {"DONE", "read_line"})
-    except (ConeError, OSError) as error:
+    except (ConeError, MappingError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
