@@ -22,12 +22,15 @@ module sequencer (
   output logic        SPEED_L
 );
 
-  logic clock, clock_mid, clock_late, clock_write;
-  logic access_armed, access_started_b, access_clear_b, window_b, precharge_on;
-  logic write_request, read_armed, arm_clear_b, reset_late, reset_later, reset_last;
+  logic clock, clock_late;
+  logic access_requested, window_b, precharge_on;
+  logic read_armed, arm_clear_b, reset_late, reset_later, reset_last;
   logic read_line, read_ready, done_seen, done_seen_b;
   logic strobe_seen, strobe_mid, strobe_late, strobe_later;
+  logic write_armed, write_line, write_clear_b, write_done_b, write_end;
   logic write_window, write_1, write_2, write_3;
+  logic [14:0] hold;
+  logic [5:0] hold_gated;
   logic pre_or, cut_and, sense_off, rwl_b, wwl_and, we_or, we_and, rpre_and, strobe_b;
 
   // Buffer the clock
@@ -38,7 +41,6 @@ module sequencer (
     A_L           <= RST_N ? A : '0;
     D_L           <= RST_N ? D : '0;
     SPEED_L       <= RST_N & SPEED;
-    write_request <= RST_N & ~CEN & ~WEN;
   end
 
   // Stage the reset: word lines on RST_N, then the cut, the write drivers and the precharge.
@@ -48,25 +50,16 @@ module sequencer (
   sg13g2_dlygate4sd1_1 u_reset_delay_2 (.X(reset_later), .A(reset_late));
   sg13g2_dlygate4sd1_1 u_reset_delay_3 (.X(reset_last), .A(reset_later));
 
-  // Delay the clock for the end of the column precharge and the write window.
-  // Two long steps keep the precharge window above 0.6 ns at the slow corner.
-  sg13g2_dlygate4sd3_1 u_clock_delay_1 (.X(clock_mid), .A(clock));
-  sg13g2_dlygate4sd3_1 u_clock_delay_2 (.X(clock_late), .A(clock_mid));
+  // Delay the clock for the end of the column precharge
+  sg13g2_dlygate4sd2_1 u_clock_delay (.X(clock_late), .A(clock));
 
-  // Delay the write copy of the clock by about the precharge release, so that
-  // waiting for PRE_B does not shorten the write window
-  sg13g2_dlygate4sd2_1 u_clock_delay_3 (.X(clock_write), .A(clock_late));
+  // Hold the access request through the clock's high phase
+  sg13g2_dllrq_1 u_access_latch (.Q(access_requested), .D(~CEN), .GATE_N(clock), .RESET_B(RST_N));
 
-  // Arm the column precharge for any access, cleared once the phase has started.
-  // The flop only rises from its cleared state, so idle cycles cannot pulse the precharge.
-  sg13g2_nand2_1 u_access_started (.Y(access_started_b), .A(clock_late), .B(pre_or));
-  sg13g2_and2_1 u_access_clear (.X(access_clear_b), .A(access_started_b), .B(RST_N));
-  sg13g2_dfrbpq_1 u_access_arm (
-    .Q(access_armed), .CLK(clock), .D(RST_N & ~CEN), .RESET_B(access_clear_b)
-  );
-
-  // Precharge the columns from the armed request to the delayed clock, and in reset
-  sg13g2_nand2b_1 u_window (.Y(window_b), .A_N(clock_late), .B(access_armed));
+  // Precharge the columns from the clock edge of an access to the delayed clock, and in reset.
+  // The request is latched while the clock is low, so the window starts on the clock pin itself
+  // and not behind the clock tree and a register's clock-to-output delay.
+  sg13g2_nand3b_1 u_window (.Y(window_b), .A_N(clock_late), .B(CLK), .C(access_requested));
   sg13g2_nand2_2 u_precharge_gate (.Y(precharge_on), .A(window_b), .B(reset_last));
   sg13g2_inv_8 u_precharge_driver (.Y(PRE_B), .A(precharge_on));
 
@@ -76,8 +69,8 @@ module sequencer (
     .Q(read_armed), .CLK(clock), .D(RST_N & ~CEN & WEN), .RESET_B(arm_clear_b)
   );
 
-  // Delay the read line well past the start of the precharge window
-  sg13g2_dlygate4sd3_1 u_read_line (.X(read_line), .A(read_armed));
+  // Delay the read line past the start of the precharge window
+  sg13g2_dlygate4sd1_1 u_read_line (.X(read_line), .A(read_armed));
 
   // Catch DONE, held clear until the read line is up.
   // Only its rising edge counts, so DONE falling after precharge cannot strobe again.
@@ -96,9 +89,15 @@ module sequencer (
   sg13g2_dlygate4sd1_1 u_strobe_width_2 (.X(strobe_late), .A(strobe_mid));
   sg13g2_dlygate4sd1_1 u_strobe_gap (.X(strobe_later), .A(strobe_late));
 
+  // Arm a write on the clock, cleared at the end of its own window or on reset
+  sg13g2_dfrbpq_1 u_write_arm (
+    .Q(write_armed), .CLK(clock), .D(RST_N & ~CEN & ~WEN), .RESET_B(write_clear_b)
+  );
+  sg13g2_dlygate4sd1_1 u_write_line (.X(write_line), .A(write_armed));
+
   // Open the write window once the column precharge is off
   sg13g2_and4_1 u_write_window (
-    .X(write_window), .A(write_request), .B(clock_write), .C(RST_N), .D(PRE_B)
+    .X(write_window), .A(write_armed), .B(write_line), .C(RST_N), .D(PRE_B)
   );
 
   // Stagger the window. The two long steps set the cut margin on each side of the word line.
@@ -106,13 +105,48 @@ module sequencer (
   sg13g2_dlygate4sd3_1 u_write_2 (.X(write_2), .A(write_1));
   sg13g2_dlygate4sd1_1 u_write_3 (.X(write_3), .A(write_2));
 
+  // Hold the word line for the slowest write of each mode, then end the window.
+  // The hold is long enough at the fast corner too, where the cells write fastest but the
+  // gates are quickest. The clock's high time only re-arms the write, so a clock stopped
+  // high cannot hold it open.
+  sg13g2_dlygate4sd3_1 u_hold_0 (.X(hold[0]), .A(write_2));
+  sg13g2_dlygate4sd3_1 u_hold_1 (.X(hold[1]), .A(hold[0]));
+  sg13g2_and2_1 u_hold_gate_0 (.X(hold_gated[0]), .A(hold[1]), .B(write_window));
+  sg13g2_dlygate4sd3_1 u_hold_2 (.X(hold[2]), .A(hold_gated[0]));
+  sg13g2_dlygate4sd3_1 u_hold_3 (.X(hold[3]), .A(hold[2]));
+  sg13g2_and2_1 u_hold_gate_1 (.X(hold_gated[1]), .A(hold[3]), .B(write_window));
+  sg13g2_dlygate4sd3_1 u_hold_4 (.X(hold[4]), .A(hold_gated[1]));
+  sg13g2_dlygate4sd3_1 u_hold_5 (.X(hold[5]), .A(hold[4]));
+  sg13g2_and2_1 u_hold_gate_2 (.X(hold_gated[2]), .A(hold[5]), .B(write_window));
+
+  // Continue the hold for economy mode
+  sg13g2_dlygate4sd3_1 u_hold_6 (.X(hold[6]), .A(hold_gated[2]));
+  sg13g2_dlygate4sd3_1 u_hold_7 (.X(hold[7]), .A(hold[6]));
+  sg13g2_dlygate4sd3_1 u_hold_8 (.X(hold[8]), .A(hold[7]));
+  sg13g2_and2_1 u_hold_gate_3 (.X(hold_gated[3]), .A(hold[8]), .B(write_window));
+  sg13g2_dlygate4sd3_1 u_hold_9 (.X(hold[9]), .A(hold_gated[3]));
+  sg13g2_dlygate4sd3_1 u_hold_10 (.X(hold[10]), .A(hold[9]));
+  sg13g2_dlygate4sd3_1 u_hold_11 (.X(hold[11]), .A(hold[10]));
+  sg13g2_and2_1 u_hold_gate_4 (.X(hold_gated[4]), .A(hold[11]), .B(write_window));
+  sg13g2_dlygate4sd3_1 u_hold_12 (.X(hold[12]), .A(hold_gated[4]));
+  sg13g2_dlygate4sd3_1 u_hold_13 (.X(hold[13]), .A(hold[12]));
+  sg13g2_dlygate4sd3_1 u_hold_14 (.X(hold[14]), .A(hold[13]));
+  sg13g2_and2_1 u_hold_gate_5 (.X(hold_gated[5]), .A(hold[14]), .B(write_window));
+  sg13g2_mux2_1 u_write_end (.X(write_end), .A0(hold_gated[5]), .A1(hold_gated[2]), .S(SPEED_L));
+
+  // Clear the arm while the window and its end overlap. The clear lifts as soon as
+  // the window has closed, and the flop then waits for the next clock edge.
+  // The gates in the hold empty it within four steps of the window closing.
+  sg13g2_nand2_1 u_write_done (.Y(write_done_b), .A(write_window), .B(write_end));
+  sg13g2_and2_1 u_write_clear (.X(write_clear_b), .A(write_done_b), .B(reset_late));
+
   // Release the replica precharge and enable the decoder for an armed read or a write and its tail
   sg13g2_or3_1 u_pre_or (.X(pre_or), .A(read_armed), .B(write_window), .C(write_3));
   sg13g2_and2_1 u_rpre_and (.X(rpre_and), .A(pre_or), .B(reset_last));
   sg13g2_buf_8 u_pre_buffer (.X(RPRE_B), .A(rpre_and));
 
   // Enable the sense stage from the precharge window to the end of the access
-  sg13g2_o21ai_1 u_sense_gate (.Y(sense_off), .A1(access_armed), .A2(pre_or), .B1(reset_last));
+  sg13g2_o21ai_1 u_sense_gate (.Y(sense_off), .A1(precharge_on), .A2(pre_or), .B1(reset_last));
   sg13g2_buf_8 u_sense_buffer (.X(SEN_B), .A(sense_off));
 
   // Enable the read word line from the end of the column precharge until DONE
