@@ -52,7 +52,7 @@ generated:
 	$(PYTHON) scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_benches.py
 
-sim: netlists
+sim: netlists column-layout
 	signoff sim $(CONFIG) $(SIM_BENCH) --corner $(CORNER) --samples 0
 
 mc: netlists
@@ -60,7 +60,7 @@ mc: netlists
 	signoff sim $(CONFIG) write_margin --corner typ --samples 30 --at vdd=$(MC_VDD)
 
 # real-number model against its transistor reference at one corner
-model: netlists
+model: netlists column-layout
 	verilator --lint-only -Wall rtl/potbuf_model.sv
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
@@ -77,7 +77,8 @@ seq-leakage: netlists
 # stop rate of the read path under one option set, outside CI
 STOP_TAG ?= project
 STOP_OPTIONS ?= method=gear klu rshunt=1e12
-stoprate: netlists
+stoprate: netlists column-layout
+	signoff extract $(CONFIG) column
 	$(PYTHON) scripts/stop_rate.py --tag $(STOP_TAG) --corner $(CORNER) --mode $(MODE) --options "$(STOP_OPTIONS)"
 
 pytest:

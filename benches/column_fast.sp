@@ -20,33 +20,18 @@ Xdrv_speed SPEED_L src_speed VDD 0 sg13g2_buf_1
 * selected row: RWL only, WWLB held high
 Xrow VDD VDD RWL_EN 0 0 RWL WWL WWLB VDD 0 row_driver
 Xrwl_load 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=15 as=0.048p ad=0.048p ps=0.68u pd=0.68u
-* word-line wire over 16 cells, estimate
-Cwire_rwl RWL 0 3f
+* word-line wiring of the other 15 columns (1.89 fF each in the drawn column's
+* extraction) and the stub from the row driver (0.5 fF, estimate)
+Cwire_rwl RWL 0 28.9f
 * other row drivers on RWL_EN, estimate
 Cload_rwl_en RWL_EN 0 30f
 
-* column: cell 0 holds 0 and is read, the other 15 hold 1 and leak into BL
-Xcell0 BL WWL WWLB RWL VDD 0 bitcell
-Xcell1 BL 0 VDD 0 VDD 0 bitcell
-Xcell2 BL 0 VDD 0 VDD 0 bitcell
-Xcell3 BL 0 VDD 0 VDD 0 bitcell
-Xcell4 BL 0 VDD 0 VDD 0 bitcell
-Xcell5 BL 0 VDD 0 VDD 0 bitcell
-Xcell6 BL 0 VDD 0 VDD 0 bitcell
-Xcell7 BL 0 VDD 0 VDD 0 bitcell
-Xcell8 BL 0 VDD 0 VDD 0 bitcell
-Xcell9 BL 0 VDD 0 VDD 0 bitcell
-Xcell10 BL 0 VDD 0 VDD 0 bitcell
-Xcell11 BL 0 VDD 0 VDD 0 bitcell
-Xcell12 BL 0 VDD 0 VDD 0 bitcell
-Xcell13 BL 0 VDD 0 VDD 0 bitcell
-Xcell14 BL 0 VDD 0 VDD 0 bitcell
-Xcell15 BL 0 VDD 0 VDD 0 bitcell
-* bitline wire over 16 cells, estimate
-Cwire_bl BL 0 6f
-Xpre BL PRE_B VDD precharge
-Xwrite BL VDD 0 VDD 0 write_driver
-Xsense BL STROBE SEN_B Q VDD 0 sense
+* drawn column, row 0 selected: its cell holds 0 and is read, the other 15 hold 1 and leak into BL
+Xcolumn RWL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ WWL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ WWLB VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ PRE_B SEN_B 0 VDD STROBE Q VDD 0 column
+
 * Q load: kit buffer input and wire, estimate
 Xq_load Q_BUF Q VDD 0 sg13g2_buf_1
 Cwire_q Q 0 10f
@@ -94,19 +79,19 @@ Xstrobe DONE RWL_EN STROBE VDD 0 strobe_path
 Cload_strobe STROBE 0 60f
 
 * start after a long idle: bitlines at 0 V, Q high
-.ic v(BL)=0 v(BL_LOAD1)=0 v(BL_LOAD2)=0 v(BL_LOAD3)=0 v(BL_LOAD4)=0 v(BL_LOAD5)=0 v(BL_LOAD6)=0
+.ic v(xcolumn.bl)=0 v(BL_LOAD1)=0 v(BL_LOAD2)=0 v(BL_LOAD3)=0 v(BL_LOAD4)=0 v(BL_LOAD5)=0 v(BL_LOAD6)=0
 + v(BL_LOAD7)=0 v(BL_LOAD8)=0 v(BL_LOAD9)=0 v(BL_LOAD10)=0 v(BL_LOAD11)=0 v(BL_LOAD12)=0
-+ v(BL_LOAD13)=0 v(BL_LOAD14)=0 v(BL_LOAD15)=0 v(Xcell0.Q)=0 v(Xcell0.QB)={supply}
-+ v(Xcell1.Q)={supply} v(Xcell1.QB)=0 v(Xcell2.Q)={supply} v(Xcell2.QB)=0
-+ v(Xcell3.Q)={supply} v(Xcell3.QB)=0 v(Xcell4.Q)={supply} v(Xcell4.QB)=0
-+ v(Xcell5.Q)={supply} v(Xcell5.QB)=0 v(Xcell6.Q)={supply} v(Xcell6.QB)=0
-+ v(Xcell7.Q)={supply} v(Xcell7.QB)=0 v(Xcell8.Q)={supply} v(Xcell8.QB)=0
-+ v(Xcell9.Q)={supply} v(Xcell9.QB)=0 v(Xcell10.Q)={supply} v(Xcell10.QB)=0
-+ v(Xcell11.Q)={supply} v(Xcell11.QB)=0 v(Xcell12.Q)={supply} v(Xcell12.QB)=0
-+ v(Xcell13.Q)={supply} v(Xcell13.QB)=0 v(Xcell14.Q)={supply} v(Xcell14.QB)=0
-+ v(Xcell15.Q)={supply} v(Xcell15.QB)=0 v(Xsense.X)={supply} v(Xsense.XB)=0
++ v(BL_LOAD13)=0 v(BL_LOAD14)=0 v(BL_LOAD15)=0 v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={supply}
++ v(xcolumn.xcell1.q)={supply} v(xcolumn.xcell1.qb)=0 v(xcolumn.xcell2.q)={supply} v(xcolumn.xcell2.qb)=0
++ v(xcolumn.xcell3.q)={supply} v(xcolumn.xcell3.qb)=0 v(xcolumn.xcell4.q)={supply} v(xcolumn.xcell4.qb)=0
++ v(xcolumn.xcell5.q)={supply} v(xcolumn.xcell5.qb)=0 v(xcolumn.xcell6.q)={supply} v(xcolumn.xcell6.qb)=0
++ v(xcolumn.xcell7.q)={supply} v(xcolumn.xcell7.qb)=0 v(xcolumn.xcell8.q)={supply} v(xcolumn.xcell8.qb)=0
++ v(xcolumn.xcell9.q)={supply} v(xcolumn.xcell9.qb)=0 v(xcolumn.xcell10.q)={supply} v(xcolumn.xcell10.qb)=0
++ v(xcolumn.xcell11.q)={supply} v(xcolumn.xcell11.qb)=0 v(xcolumn.xcell12.q)={supply} v(xcolumn.xcell12.qb)=0
++ v(xcolumn.xcell13.q)={supply} v(xcolumn.xcell13.qb)=0 v(xcolumn.xcell14.q)={supply} v(xcolumn.xcell14.qb)=0
++ v(xcolumn.xcell15.q)={supply} v(xcolumn.xcell15.qb)=0 v(xcolumn.xsense.x)={supply} v(xcolumn.xsense.xb)=0
 
-.save v(VDD) v(BL) v(RWL_EN) v(Xsense.SB) v(STROBE) v(DONE) v(Q)
+.save v(VDD) v(xcolumn.bl) v(RWL_EN) v(xcolumn.xsense.sb) v(STROBE) v(DONE) v(Q)
 .control
 set num_threads=1
 tran 20p 6.0n
@@ -114,7 +99,7 @@ tran 20p 6.0n
 * edges of the read of 0
 meas tran vsup find v(VDD) at=0.5n
 meas tran t_enable when v(RWL_EN)=0.5*vsup rise=1 td=1.70n
-meas tran t_trip when v(Xsense.SB)=0.5*vsup rise=1 td=1.70n
+meas tran t_trip when v(xcolumn.xsense.sb)=0.5*vsup rise=1 td=1.70n
 meas tran t_strobe when v(STROBE)=0.5*vsup rise=1 td=1.70n
 meas tran t_q when v(Q)=0.5*vsup fall=1 td=1.70n
 meas tran q_end find v(Q) at=5.95n

@@ -334,8 +334,8 @@ C {devices/lab_pin.sym} 1520 630 0 1 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l86 lab=VSS}
 C {devices/capa.sym} 1500 800 0 0 {name=CBL
 m=1
-value=40f}
-T {four bitlines of Metal2, estimate} 1540 780 0 0 0.2 0.2 {}
+value=59.6f}
+T {wiring of four bitlines, 14.9 fF each in the drawn column's extraction} 1540 780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 770 0 1 {name=l87 lab=RBL}
 C {devices/lab_pin.sym} 1500 830 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MPRE

@@ -23,10 +23,13 @@ CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
 # addresses 0, 5, 10 and 15 use every line of both predecoders
 PREDECODER_WORDS = [0, 5, 10, 15]
 
+# The column is not included here. It is a cell of the sign-off configuration, which
+# supplies its extracted netlist. That netlist is flat, so the decks name the column's
+# inner nets as it does (xcell0_q, xsense_x), because signoff renames them only in a
+# cell that a deck instantiates itself.
 INCLUDES = [
     "$ROOT/build/netlist/sequencer.spice",
     "$ROOT/spice/decoder.spice",
-    "$ROOT/spice/column.spice",
     "$ROOT/spice/potbuf.spice",
 ]
 
@@ -223,8 +226,8 @@ def power_up_state(columns=range(BITS)):
     for column in columns:
         conditions += cell_conditions(inverse_checkerboard, [column])
         sense = f"xdut.xcolumn{column}.xsense"
-        conditions.append(f"v({sense}.x)={{supply}}")
-        conditions.append(f"v({sense}.xb)=0")
+        conditions.append(f"v({sense}_x)={{supply}}")
+        conditions.append(f"v({sense}_xb)=0")
     return ["* power-up state, set by initial condition", wrap(".ic " + " ".join(conditions)), ""]
 
 
@@ -235,8 +238,8 @@ def cell_conditions(levels_of, columns=range(BITS)):
         for row in range(WORDS):
             q, qb = levels_of(column, row)
             cell = f"xdut.xcolumn{column}.xcell{row}"
-            conditions.append(f"v({cell}.q)={q}")
-            conditions.append(f"v({cell}.qb)={qb}")
+            conditions.append(f"v({cell}_q)={q}")
+            conditions.append(f"v({cell}_qb)={qb}")
     return conditions
 
 

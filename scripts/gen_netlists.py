@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Column and top-level netlists
 
-Writes spice/column.spice and spice/potbuf.spice. Both are regular, so they
-are typed out here and committed beside this script.
+Writes spice/column_drawn.spice and spice/potbuf.spice. Both are regular, so
+they are typed out here and committed beside this script.
 """
 import sys
 from pathlib import Path
@@ -11,9 +11,12 @@ ROWS = 16
 BITS = 16
 ADDRESS_BITS = 4
 
-# estimated wire loads (fF), until the column is drawn
-BITLINE_WIRE_FF = 6.0
-WORDLINE_WIRE_FF = 8.0
+# estimated wire loads (fF)
+# The drawn column carries its word lines in Metal3 across its whole 5.10 um width, so
+# 16 abutted columns hold the run across the array and their extraction holds its
+# capacitance. Only the stub from the row driver to the first column is left, taken as
+# one column width at the 0.1 fF/um of the earlier 8 fF estimate for the whole row.
+WORDLINE_WIRE_FF = 0.5
 PHASE_WIRE_FF = 12.0
 DATA_WIRE_FF = 8.0
 
@@ -37,12 +40,11 @@ def buses(*names, count):
     return " ".join(f"{name}{index}" for name in names for index in range(count))
 
 
-def column(wire=True):
+def column():
     word_lines = " ".join(f"RWL{r}" for r in range(ROWS)) + " " + \
         " ".join(f"WWL{r}" for r in range(ROWS)) + " " + \
         " ".join(f"WWLB{r}" for r in range(ROWS))
-    title = "potbuf column slice" if wire else "potbuf column slice as drawn, without the wire estimate"
-    lines = [HEADER.format(title=title),
+    lines = [HEADER.format(title="potbuf column slice as drawn"),
              wrap(f".subckt column {word_lines} PRE_B SEN_B WE D STROBE Q VDD VSS"), ""]
 
     lines.append("* cells")
@@ -54,10 +56,6 @@ def column(wire=True):
     lines.append("Xprecharge BL PRE_B VDD precharge")
     lines.append("Xwrite BL D WE VDD VSS write_driver")
     lines.append("Xsense BL STROBE SEN_B Q VDD VSS sense")
-    if wire:
-        lines.append("")
-        lines.append("* bitline wire, estimate for 16 cell pitches of Metal2")
-        lines.append(f"Cwire_bl BL VSS {BITLINE_WIRE_FF}f")
     lines.append(".ends column")
     return "\n".join(lines) + "\n"
 
@@ -93,7 +91,7 @@ def top():
     lines.append("Xreplica RWL_EN RPRE_B SPEED_L DONE VDD VSS replica")
     lines.append("")
 
-    lines.append("* word-line wires across 16 columns, estimate")
+    lines.append("* word-line stubs from the row drivers to the first column, estimate")
     for name in ("RWL", "WWL", "WWLB"):
         for r in range(ROWS):
             lines.append(f"Cwire_{name.lower()}{r} {name}{r} VSS {WORDLINE_WIRE_FF}f")
@@ -111,7 +109,7 @@ def top():
 def main():
     root = Path(__file__).resolve().parent.parent
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "spice"
-    for name, text in (("column", column()), ("column_drawn", column(wire=False)), ("potbuf", top())):
+    for name, text in (("column_drawn", column()), ("potbuf", top())):
         path = folder / f"{name}.spice"
         path.write_text(text)
         print(f"wrote {path}")

@@ -21,7 +21,6 @@ MODEL = ROOT / "rtl" / "potbuf_model.sv"
 TESTBENCH = DECKS / "tb_read.sv"
 SEQUENCER = ROOT / "build" / "netlist" / "sequencer.spice"
 DECODER = ROOT / "spice" / "decoder.spice"
-COLUMN = ROOT / "spice" / "column.spice"
 
 NS = 1e-9
 EDGE = 0.1 * NS
@@ -69,15 +68,8 @@ def defined_subcircuits(text):
     return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
 
 
-def column_source(netlist_text):
-    """The column of the sign-off netlist where it has one, else the schematic column on its leaves."""
-    if "column" in defined_subcircuits(netlist_text):
-        return []
-    return [COLUMN]
-
-
 def check_cells(netlist_text, includes):
-    needed = {"bitcell", "precharge", "write_driver", "sense", "predecoder", "row_driver", "replica",
+    needed = {"column", "bitcell", "precharge", "write_driver", "sense", "predecoder", "row_driver", "replica",
               "sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_dfrbp_1", "sg13g2_nand3b_1"}
     sequencer_text = SEQUENCER.read_text()
     needed |= {name.lower() for name in re.findall(r"\bsg13g2_\w+", sequencer_text)}
@@ -140,20 +132,34 @@ def gate_load_deck(folder, header, netlist, supply):
     return deck
 
 
-def loads(port_loads, columns):
+def column_wiring(netlist_text):
+    """Extracted wiring (F) of one column on each port that the decks load with capacitors.
+
+    Word lines take the mean of the 16 rows, since the decks load every row alike.
+    """
+    wiring = {}
+    for line in ("RWL", "WWL", "WWLB"):
+        rows = [fit.net_capacitance(netlist_text, "column", f"{line}{row}") for row in range(ROWS)]
+        wiring[line] = sum(rows) / ROWS
+    for port in ("PRE_B", "SEN_B", "WE", "STROBE", "D"):
+        wiring[port] = fit.net_capacitance(netlist_text, "column", port)
+    return wiring
+
+
+def loads(port_loads, columns, wiring):
     """Capacitors (F) for the columns, replica inputs and wires that a deck leaves out."""
     def gate(cell, port):
         return port_loads[(cell, port)]
 
     return {
-        "c_row_rwl": columns * gate("bitcell", "RWL") + WORDLINE_WIRE_FF * FF,
-        "c_row_wwl": columns * gate("bitcell", "WWL") + WORDLINE_WIRE_FF * FF,
-        "c_row_wwlb": columns * gate("bitcell", "WWLB") + WORDLINE_WIRE_FF * FF,
-        "c_pre": columns * gate("precharge", "PRE_B") + PHASE_WIRE_FF * FF,
-        "c_sen": columns * gate("sense", "SEN_B") + PHASE_WIRE_FF * FF,
-        "c_we": columns * gate("write_driver", "WE") + PHASE_WIRE_FF * FF,
-        "c_strobe": columns * gate("sense", "STROBE") + PHASE_WIRE_FF * FF,
-        "c_data": gate("write_driver", "D") + DATA_WIRE_FF * FF,
+        "c_row_rwl": columns * (gate("bitcell", "RWL") + wiring["RWL"]) + WORDLINE_WIRE_FF * FF,
+        "c_row_wwl": columns * (gate("bitcell", "WWL") + wiring["WWL"]) + WORDLINE_WIRE_FF * FF,
+        "c_row_wwlb": columns * (gate("bitcell", "WWLB") + wiring["WWLB"]) + WORDLINE_WIRE_FF * FF,
+        "c_pre": columns * (gate("precharge", "PRE_B") + wiring["PRE_B"]) + PHASE_WIRE_FF * FF,
+        "c_sen": columns * (gate("sense", "SEN_B") + wiring["SEN_B"]) + PHASE_WIRE_FF * FF,
+        "c_we": columns * (gate("write_driver", "WE") + wiring["WE"]) + PHASE_WIRE_FF * FF,
+        "c_strobe": columns * (gate("sense", "STROBE") + wiring["STROBE"]) + PHASE_WIRE_FF * FF,
+        "c_data": gate("write_driver", "D") + wiring["D"] + DATA_WIRE_FF * FF,
         "c_rwl_en": ROWS * gate("row_driver", "RWL_EN") + PHASE_WIRE_FF * FF,
         "c_rpre": 2 * gate("predecoder", "EN") + PHASE_WIRE_FF * FF,
         "c_replica_enable": gate("replica", "RWL_EN") + PHASE_WIRE_FF * FF,
@@ -203,7 +209,9 @@ def column_plan(mode):
     plan["t_end_one"] = plan["t_strobe_one"] + width
     plan["t_current"] = plan["t_end_one"] + 1.0 * NS
     plan["t_current_on"] = plan["t_current"] + 1.0 * NS
-    plan["t_current_off"] = plan["t_current"] + 2.5 * NS
+    # The extracted word line reaches 99 % of the supply 1.2 ns after its source edge at
+    # slow, 0.95 V, so the current is taken from 1.5 ns after that edge.
+    plan["t_current_off"] = plan["t_current"] + 3.0 * NS
     plan["t_window"] = mode["window"]
     plan["t_write_one"] = plan["t_current_off"] + 1.0 * NS
     plan["t_write_zero"] = plan["t_write_one"] + mode["window"] + 2.7 * NS
@@ -221,7 +229,8 @@ def reference_plan(mode):
     plan = reset_plan(mode)
     plan["t_read_zero"] = plan.pop("t_first")
     plan["t_read_one"] = plan["t_read_zero"] + mode["period"]
-    plan["t_stop"] = plan["t_read_one"] + mode["high"] + 1 * NS
+    # run 3 ns past the clock's high time, beyond either access limit, so a slow read still shows its Q edge
+    plan["t_stop"] = plan["t_read_one"] + mode["high"] + 3 * NS
     plan["t_max_step"] = mode["max_step"]
     return plan
 
@@ -324,7 +333,7 @@ def cell_current_sigmas(folder, supplies):
 
 def sequencer_loads(load):
     """Every column, the replica's inputs and the wires on the sequencer's and decoder's outputs."""
-    lines = ["* loads of 16 columns and the replica, from the switched charge of their ports"]
+    lines = ["* loads of 16 columns and the replica: switched charge of their ports, extracted column wiring"]
     lines += row_load_lines(load)
     for net, key in (("PRE_B", "c_pre"), ("SEN_B", "c_sen"), ("WE", "c_we"), ("STROBE", "c_strobe"),
                      ("RWL_EN", "c_replica_enable"), ("RPRE_B", "c_replica_pre"),
@@ -336,7 +345,7 @@ def sequencer_loads(load):
 
 def reference_extra(load, supply_param):
     """Loads of the 15 columns left out and the wires, and the cell and latch states."""
-    lines = ["* loads of the other 15 columns and the wires, from the switched charge of their ports"]
+    lines = ["* loads of the other 15 columns and the wires: switched charge of their ports, extracted column wiring"]
     lines += row_load_lines(load)
     for net, key in (("PRE_B", "c_pre"), ("SEN_B", "c_sen"), ("WE", "c_we"), ("STROBE", "c_strobe"),
                      ("RWL_EN", "c_wire_phase"), ("RPRE_B", "c_wire_phase"), ("WWL_EN", "c_wire_phase"),
@@ -344,10 +353,10 @@ def reference_extra(load, supply_param):
         lines.append(f"Cload_{net.lower()} {net} 0 {load[key]:.4g}")
     lines.append(f"Cwire_d_l0 D_L0 0 {DATA_WIRE_FF * FF:.4g}")
     lines += [f"Cload_d_l{bit} D_L{bit} 0 {load['c_data']:.4g}" for bit in range(1, BITS)]
-    conditions = ["v(xcol.xcell15.q)=0", f"v(xcol.xcell15.qb)={{{supply_param}}}"]
+    conditions = ["v(xcol.xcell15_q)=0", f"v(xcol.xcell15_qb)={{{supply_param}}}"]
     for row in range(ROWS - 1):
-        conditions += [f"v(xcol.xcell{row}.q)={{{supply_param}}}", f"v(xcol.xcell{row}.qb)=0"]
-    conditions += [f"v(xcol.xsense.x)={{{supply_param}}}", "v(xcol.xsense.xb)=0"]
+        conditions += [f"v(xcol.xcell{row}_q)={{{supply_param}}}", f"v(xcol.xcell{row}_qb)=0"]
+    conditions += [f"v(xcol.xsense_x)={{{supply_param}}}", "v(xcol.xsense_xb)=0"]
     lines.append("* cells: word 15 holds 0, every other word 1; the latch starts with Q high")
     lines.append(".ic " + conditions[0])
     lines += [f"+ {entry}" for entry in conditions[1:]]
@@ -432,10 +441,11 @@ def main():
     if top.exists():
         shutil.rmtree(top)
     netlist_text = env["netlist"].read_text()
-    includes = [SEQUENCER, DECODER] + column_source(netlist_text)
+    includes = [SEQUENCER, DECODER]
     check_cells(netlist_text, includes)
-    say(f"corner {corner}, column from " + ("the schematic column on the netlist's leaves" if includes[-1] == COLUMN
-                                            else "the netlist"))
+    wiring = column_wiring(netlist_text)
+    say(f"corner {corner}, extracted column wiring: " +
+        ", ".join(f"{port} {value / FF:.2f} fF" for port, value in wiring.items()))
     cpu = {"blocks": 0.0, "reference": 0.0}
 
     # gate loads of the ports that the decks leave out, against the oxide estimate
@@ -448,8 +458,8 @@ def main():
         for (cell, port), value in port_loads.items():
             estimate = fit.gate_load(netlist_text, cell, port)
             say(f"{name} mode load of {cell} {port}: {value / FF:.2f} fF switched, {estimate / FF:.2f} fF of oxide")
-        load_all[name] = loads(port_loads, BITS)
-        load_others[name] = loads(port_loads, BITS - 1)
+        load_all[name] = loads(port_loads, BITS, wiring)
+        load_others[name] = loads(port_loads, BITS - 1, wiring)
 
     # cell read current over mismatch
     header_text = env["header"].read_text()
@@ -468,7 +478,7 @@ def main():
         blocks = {}
 
         plan = sequencer_plan(mode)
-        deck = write_deck("sequencer.sp", folder, env["header"], env["netlist"], includes[:2], mode, plan, {},
+        deck = write_deck("sequencer.sp", folder, env["header"], env["netlist"], includes, mode, plan, {},
                           sequencer_loads(load_all[name]))
         cpu["blocks"] += run_ngspice(deck, "sequencer.dat", plan["t_stop"])
         waves = fit.read_waves(folder / "sequencer.dat", ["vdd", "clk", "rwl_en", "rwl15", "done", "strobe",
@@ -476,7 +486,7 @@ def main():
         blocks["sequencer"] = fit.fit_sequencer(waves, plan)
 
         plan = column_plan(mode)
-        deck = write_deck("column.sp", folder, env["header"], env["netlist"], includes[2:], mode, plan,
+        deck = write_deck("column.sp", folder, env["header"], env["netlist"], [], mode, plan,
                           load_others[name])
         cpu["blocks"] += run_ngspice(deck, "column.dat", plan["t_stop"])
         waves = fit.read_waves(folder / "column.dat", ["vdd", "rwl15", "rwl0", "bl", "sb", "strobe", "q", "i_vss",

@@ -346,6 +346,37 @@ def subcircuit_devices(netlist_text, name):
     raise FitError(f"no subcircuit {name} in the netlist")
 
 
+def net_capacitance(netlist_text, name, net):
+    """Sum (F) of the capacitors on net inside one subcircuit, as an extraction writes them."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    inside = False
+    seen = False
+    total = 0.0
+    found = False
+    for line in joined.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = fields[1] == name
+            seen = seen or inside
+            continue
+        if keyword.startswith(".ends"):
+            if inside:
+                break
+            continue
+        if inside and keyword.startswith("c") and len(fields) >= 4:
+            if net.lower() in (fields[1].lower(), fields[2].lower()):
+                total += spice_number(fields[3])
+                found = True
+    if not seen:
+        raise FitError(f"no subcircuit {name} in the netlist")
+    if not found:
+        raise FitError(f"no capacitor on {net} in {name}; is it the extracted netlist?")
+    return total
+
+
 def gate_load(netlist_text, cell, port):
     """Estimated capacitance (F) on port of cell: oxide area plus both overlaps of every gate on it."""
     total = 0.0

@@ -15,19 +15,21 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gen_benches import (BITS, ECONOMY, FAST, MAX_STEP_NS, WORDS, Cycle, Run, ns,  # noqa: E402
                          power_up_state, source_lines)
-from gen_netlists import buses, wrap  # noqa: E402
+from gen_netlists import DATA_WIRE_FF, PHASE_WIRE_FF, WORDLINE_WIRE_FF, buses, wrap  # noqa: E402
+from model_fit import net_capacitance  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 COLUMNS = 2
 
+# written by `signoff extract signoff/potbuf.toml column`
+EXTRACTED_COLUMN = ROOT / "build/extracted/column.spice"
+
 # Gate load of one column on each control line (fF), from a charge integral of
-# one schematic column at typ, 1.2 V, with the line ramped alone
+# one schematic column at typ, 1.2 V, with the line ramped alone. The wiring of
+# each missing column is added from the extracted netlist.
 COLUMN_LOAD_FF = {"PRE_B": 10.3, "SEN_B": 11.0, "WE": 7.1, "STROBE": 1.05}
 CELL_LOAD_FF = {"RWL": 0.35, "WWL": 1.15, "WWLB": 0.51}
-WORDLINE_WIRE_FF = 8.0
-PHASE_WIRE_FF = 12.0
-DATA_WIRE_FF = 8.0
 Q_WIRE_FF = 5.0
 
 
@@ -39,9 +41,23 @@ class ShiftedRun(Run):
         return (index + 1) * self.mode.period_ns + self.offset_ns
 
 
+def column_wiring_ff():
+    """Extracted wiring (fF) of one column on each line that the slice loads for the missing columns."""
+    if not EXTRACTED_COLUMN.is_file():
+        sys.exit(f"no {EXTRACTED_COLUMN.relative_to(ROOT)}; run `signoff extract signoff/potbuf.toml column` first")
+    text = EXTRACTED_COLUMN.read_text()
+    wiring = {}
+    for line in CELL_LOAD_FF:
+        wiring[line] = [net_capacitance(text, "column", f"{line}{row}") * 1e15 for row in range(WORDS)]
+    for line in COLUMN_LOAD_FF:
+        wiring[line] = net_capacitance(text, "column", line) * 1e15
+    return wiring
+
+
 def slice_netlist():
     """The macro with COLUMNS columns and the rest of the array as capacitors."""
     missing = BITS - COLUMNS
+    wiring = column_wiring_ff()
     address = buses("A", count=4)
     data = buses("D", count=BITS)
     outputs = buses("Q", count=COLUMNS)
@@ -57,14 +73,15 @@ def slice_netlist():
         lines.append(wrap(f"Xcolumn{bit} {word_lines} PRE_B SEN_B WE D_L{bit} STROBE Q{bit} VDD VSS column"))
     lines.append("Xreplica RWL_EN RPRE_B SPEED_L DONE VDD VSS replica")
 
-    # word lines: wire and the gates of the missing columns
+    # word lines: stub, and the gates and wiring of the missing columns
     for name, load in CELL_LOAD_FF.items():
         for row in range(WORDS):
-            lines.append(f"C{name.lower()}{row} {name}{row} VSS {WORDLINE_WIRE_FF + missing * load:.2f}f")
+            total = WORDLINE_WIRE_FF + missing * (load + wiring[name][row])
+            lines.append(f"C{name.lower()}{row} {name}{row} VSS {total:.2f}f")
 
-    # phase lines: wire and the missing columns
+    # phase lines: wire, and the missing columns with their wiring
     for name in ("PRE_B", "RPRE_B", "SEN_B", "WE", "STROBE", "RWL_EN", "WWL_EN", "CUT_EN"):
-        load = PHASE_WIRE_FF + missing * COLUMN_LOAD_FF.get(name, 0.0)
+        load = PHASE_WIRE_FF + missing * (COLUMN_LOAD_FF.get(name, 0.0) + wiring.get(name, 0.0))
         lines.append(f"C{name.lower()} {name} VSS {load:.2f}f")
     for bit in range(BITS):
         lines.append(f"Cd_l{bit} D_L{bit} VSS {DATA_WIRE_FF}f")
@@ -102,7 +119,7 @@ def deck(run, corner, options, step_ns):
              f".include {PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     for path in sorted((ROOT / "build/netlist").glob("*.spice")):
         lines.append(f".include {path}")
-    lines += [f".include {ROOT}/spice/decoder.spice", f".include {ROOT}/spice/column.spice", ""]
+    lines += [f".include {ROOT}/spice/decoder.spice", f".include {EXTRACTED_COLUMN}", ""]
     lines += slice_netlist()
     lines += ["", f".param supply={{{run.mode.supply}}}", ".csparam supply = {supply}",
               "Vvdd VDD 0 {supply}", "Vvddl VDDL 0 {supply}", "Vbuf VBUF 0 {supply}"]

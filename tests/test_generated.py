@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 GENERATORS = [
-    ("scripts/gen_netlists.py", "spice", ["column.spice", "column_drawn.spice", "potbuf.spice"]),
+    ("scripts/gen_netlists.py", "spice", ["column_drawn.spice", "potbuf.spice"]),
     ("scripts/gen_benches.py", "benches",
      ["sim_fast.sp", "sim_eco.sp", "pattern_fast.sp", "pattern_eco.sp",
       "access_fast.sp", "access_eco.sp", "standby.sp", "energy.sp"]),

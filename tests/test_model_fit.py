@@ -283,6 +283,38 @@ def test_gate_load_of_a_missing_port_or_cell_fails():
         fit.gate_load(NETLIST, "nokit_cell", "A")
 
 
+EXTRACTED = """\
+.subckt other A VSS
+Cw0 A VSS 9f
+.ends
+.subckt slice RWL0 BL VDD VSS
+X0 n1 RWL0 BL VSS sg13_lv_nmos w=0.2u l=0.13u
+Cw0 RWL0 VSS 1.5e-16
+Cw1 BL RWL0 0.2f
++
+Cw2 VDD bl 2.9e-15
+Cw3 BL VSS 5.3f
+.ends
+"""
+
+
+def test_net_capacitance_sums_both_ends_inside_its_subcircuit():
+    # BL: 0.2 fF to RWL0 (BL second), 2.9 fF to VDD (lower case, BL second), 5.3 fF to VSS; the other cell's 9 fF is not counted
+    bitline = fit.net_capacitance(EXTRACTED, "slice", "BL")
+    print(f"BL wiring {bitline * 1e15:.2f} fF")
+    assert bitline == pytest.approx(8.4e-15, rel=1e-9)
+    assert fit.net_capacitance(EXTRACTED, "slice", "RWL0") == pytest.approx(0.35e-15, rel=1e-9)
+
+
+def test_net_capacitance_of_a_bare_net_or_missing_cell_fails():
+    with pytest.raises(fit.FitError, match="no capacitor"):
+        fit.net_capacitance(EXTRACTED, "slice", "n1")
+    with pytest.raises(fit.FitError, match="no subcircuit"):
+        fit.net_capacitance(EXTRACTED, "column", "BL")
+    with pytest.raises(fit.FitError, match="cannot read"):
+        fit.net_capacitance(EXTRACTED.replace("5.3f", "5.3x"), "slice", "BL")
+
+
 # Parameters and figures
 
 def block_fits(scale=1.0):

@@ -69,7 +69,7 @@ Xdrv_wwl0 WWL_EN0 edge_wwl0 VDD 0 sg13g2_buf_8
 Xrow15 VDD VDD RWL_EN15 WWL_EN15 CUT_EN15 RWL15 WWL15 WWLB15 VDD 0 row_driver
 Xrow0 VDD VDD RWL_EN0 WWL_EN0 CUT_EN0 RWL0 WWL0 WWLB0 VDD 0 row_driver
 
-* the other 15 columns and the wires, from the switched charge of their ports
+* the other 15 columns and the wires: switched charge of their ports, extracted column wiring
 Crwl15 RWL15 0 {c_row_rwl}
 Cwwl15 WWL15 0 {c_row_wwl}
 Cwwlb15 WWLB15 0 {c_row_wwlb}
@@ -90,32 +90,32 @@ Xcol RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL15
 Xq_load q_buffer Q VDD 0 sg13g2_buf_1
 Cq Q 0 5f
 
-.ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={supply}
-+ v(xcol.xcell0.q)={supply} v(xcol.xcell0.qb)=0 v(xcol.xcell1.q)={supply} v(xcol.xcell1.qb)=0
-+ v(xcol.xcell2.q)={supply} v(xcol.xcell2.qb)=0 v(xcol.xcell3.q)={supply} v(xcol.xcell3.qb)=0
-+ v(xcol.xcell4.q)={supply} v(xcol.xcell4.qb)=0 v(xcol.xcell5.q)={supply} v(xcol.xcell5.qb)=0
-+ v(xcol.xcell6.q)={supply} v(xcol.xcell6.qb)=0 v(xcol.xcell7.q)={supply} v(xcol.xcell7.qb)=0
-+ v(xcol.xcell8.q)={supply} v(xcol.xcell8.qb)=0 v(xcol.xcell9.q)={supply} v(xcol.xcell9.qb)=0
-+ v(xcol.xcell10.q)={supply} v(xcol.xcell10.qb)=0 v(xcol.xcell11.q)={supply} v(xcol.xcell11.qb)=0
-+ v(xcol.xcell12.q)={supply} v(xcol.xcell12.qb)=0 v(xcol.xcell13.q)={supply} v(xcol.xcell13.qb)=0
-+ v(xcol.xcell14.q)={supply} v(xcol.xcell14.qb)=0 v(xcol.xsense.x)={supply} v(xcol.xsense.xb)=0
+.ic v(xcol.xcell15_q)=0 v(xcol.xcell15_qb)={supply}
++ v(xcol.xcell0_q)={supply} v(xcol.xcell0_qb)=0 v(xcol.xcell1_q)={supply} v(xcol.xcell1_qb)=0
++ v(xcol.xcell2_q)={supply} v(xcol.xcell2_qb)=0 v(xcol.xcell3_q)={supply} v(xcol.xcell3_qb)=0
++ v(xcol.xcell4_q)={supply} v(xcol.xcell4_qb)=0 v(xcol.xcell5_q)={supply} v(xcol.xcell5_qb)=0
++ v(xcol.xcell6_q)={supply} v(xcol.xcell6_qb)=0 v(xcol.xcell7_q)={supply} v(xcol.xcell7_qb)=0
++ v(xcol.xcell8_q)={supply} v(xcol.xcell8_qb)=0 v(xcol.xcell9_q)={supply} v(xcol.xcell9_qb)=0
++ v(xcol.xcell10_q)={supply} v(xcol.xcell10_qb)=0 v(xcol.xcell11_q)={supply} v(xcol.xcell11_qb)=0
++ v(xcol.xcell12_q)={supply} v(xcol.xcell12_qb)=0 v(xcol.xcell13_q)={supply} v(xcol.xcell13_qb)=0
++ v(xcol.xcell14_q)={supply} v(xcol.xcell14_qb)=0 v(xcol.xsense_x)={supply} v(xcol.xsense_xb)=0
 
 .csparam t_stop={t_stop}
 .csparam t_max_step={t_max_step}
 
 .control
 set num_threads=1
-save v(VDD) v(RWL15) v(RWL0) v(WWL15) v(WWL0) v(xcol.bl) v(xcol.xsense.sb) v(STROBE) v(Q) i(Vvss)
-+ v(xcol.xcell15.qb) v(xcol.xcell0.qb)
+save v(VDD) v(RWL15) v(RWL0) v(WWL15) v(WWL0) v(xcol.bl) v(xcol.xsense_sb) v(STROBE) v(Q) i(Vvss)
++ v(xcol.xcell15_qb) v(xcol.xcell0_qb)
 tran 5p $&t_stop 0 $&t_max_step
 rusage totcputime
 let bl = v(xcol.bl)
-let sb = v(xcol.xsense.sb)
+let sb = v(xcol.xsense_sb)
 let i_vss = i(Vvss)
 let wwl_one = v(WWL15)
 let wwl_zero = v(WWL0)
-let qb_one = v(xcol.xcell15.qb)
-let qb_zero = v(xcol.xcell0.qb)
+let qb_one = v(xcol.xcell15_qb)
+let qb_zero = v(xcol.xcell0_qb)
 set wr_singlescale
 set wr_vecnames
 wrdata column.dat v(VDD) v(RWL15) v(RWL0) bl sb v(STROBE) v(Q) i_vss wwl_one wwl_zero qb_one qb_zero

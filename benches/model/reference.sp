@@ -59,10 +59,10 @@ Cq Q 0 5f
 
 .control
 set num_threads=1
-save v(VDD) v(CLK) v(RWL15) v(xcol.xsense.sb) v(Q) v(RWL_EN) v(DONE) v(STROBE) v(PRE_B)
+save v(VDD) v(CLK) v(RWL15) v(xcol.xsense_sb) v(Q) v(RWL_EN) v(DONE) v(STROBE) v(PRE_B)
 tran 10p $&t_stop 0 $&t_max_step
 rusage totcputime
-let sb = v(xcol.xsense.sb)
+let sb = v(xcol.xsense_sb)
 set wr_singlescale
 set wr_vecnames
 wrdata reference.dat v(VDD) v(CLK) v(RWL15) sb v(Q) v(RWL_EN) v(DONE) v(STROBE) v(PRE_B)

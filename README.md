@@ -34,7 +34,7 @@ The bitlines float while the macro is idle, so a cell leaks only into its own bi
 
 ## Results
 
-The table is the spec table of the CI run on commit 67ff06b (`bash .ci/run` on a clean clone, 36 minutes and 226.6 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 7), copied by hand from `build/signoff/potbuf/spec/table.md` of that run. Every macro figure comes from the schematic. The column is drawn and signed off in its own configuration (`signoff/column.toml`, SIGNOFF PASS in the same run, with `column_rw` reading 0 and 1 back at the typical, slow and fast corners on the extracted netlist), but the macro still simulates the schematic column, so the rows that name an extracted column are met on the schematic only (`signoff/pending`, column_in_macro). The model is compared with a transistor read path on the schematic column. The last eight rows are the project's own. The March C- bench is not built yet, and the routed sequencer misses the kit deck's density rules, which apply to a whole chip. Both stand in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.044 uA (see Model and sequencer).
+The table is the spec table of the CI run on commit 67ff06b (`bash .ci/run` on a clean clone, 36 minutes and 226.6 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 7), copied by hand from `build/signoff/potbuf/spec/table.md` of that run. Every macro figure comes from the schematic. The column is drawn and signed off in its own configuration (`signoff/column.toml`, SIGNOFF PASS in the same run, with `column_rw` reading 0 and 1 back at the typical, slow and fast corners on the extracted netlist), but in that run the macro still simulated the schematic column, so the rows that name an extracted column were met on the schematic only. The macro now simulates the extracted column, and the table has not been remade from a whole run since. The single runs made with it are in the run records (Extracted column). The model is compared with a transistor read path on the schematic column. The last eight rows are the project's own. The March C- bench is not built yet, and the routed sequencer misses the kit deck's density rules, which apply to a whole chip. Both stand in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.044 uA (see Model and sequencer).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The table is the spec table of the CI run on commit 67ff06b (`bash .ci/run` on a
 
 ## Operation
 
-A rising CLK edge registers the inputs. In a read, the precharge pulse ends, RWL_EN raises the selected read word line and the replica's own word line, and cells holding 0 discharge their bitlines. When the replica bitline crosses its detector's trip point, DONE ends the word line and starts a STROBE pulse, and the sense latches capture. The read never depends on the clock's high time. In a write, the write drivers put the registered data on every bitline, WWLB of the selected row falls, then its WWL rises until the falling clock edge. WWLB falls before WWL rises and returns after it falls, so the cell's feedback is cut for the whole write and one bitline writes both values.
+A rising CLK edge registers the inputs. In a read, the precharge pulse ends, RWL_EN raises the selected read word line and the replica's own word line, and cells holding 0 discharge their bitlines. When the replica bitline crosses its detector's trip point, DONE ends the word line and starts a STROBE pulse, and the sense latches capture. The read never depends on the clock's high time. In a write, the write drivers put the registered data on every bitline, WWLB of the selected row falls, then its WWL rises for a window timed by the sequencer's own delay chain, longer in economy mode. WWLB falls before WWL rises and returns after it falls, so the cell's feedback is cut for the whole write and one bitline writes both values. Neither access depends on the clock's high time, which only re-arms the sequencer, so the clock can stop high or low after any cycle.
 
 ## Pins
 
@@ -113,7 +113,7 @@ Run the tests (the measurement scripts' tests, then `signoff run` on every confi
 
 ## Drawn column
 
-The column slice (16 bit cells, precharge, write driver and sense stage) is drawn by `scripts/draw_column.py`, which places the bit cell's rectangles and contacts by hand, steps the cell 16 times with every other cell mirrored, and puts the periphery below the array. It is 5.10 um by 48.91 um (249.4 um^2), and the bit cell is 5.10 um by 1.55 um (7.9 um^2). Its extracted bitline carries 14.9 fF of wiring, against the 6 fF estimate that the macro's schematic column still carries.
+The column slice (16 bit cells, precharge, write driver and sense stage) is drawn by `scripts/draw_column.py`, which places the bit cell's rectangles and contacts by hand, steps the cell 16 times with every other cell mirrored, and puts the periphery below the array. It is 5.10 um by 48.91 um (249.4 um^2), and the bit cell is 5.10 um by 1.55 um (7.9 um^2). Its extracted bitline carries 14.9 fF of wiring, against the 6 fF that the schematic column carried as an estimate. The macro configuration lists the column as a drawn cell, so every macro bench, the column strobe benches and the model bench simulate its extracted netlist.
 
 ![Drawn column](doc/column_layout.png)
 
@@ -128,7 +128,7 @@ The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). Its libr
 | Path | Contents |
 |---|---|
 | `cells/` | Leaf cells as xschem schematics: bitcell, precharge, write_driver, sense, predecoder, row_driver, replica |
-| `spice/` | Levels above the leaves: decoder (hand-written), column, the column as drawn and potbuf (typed out by `scripts/gen_netlists.py`) |
+| `spice/` | Levels above the leaves: decoder (hand-written), the column as drawn and potbuf (typed out by `scripts/gen_netlists.py`) |
 | `rtl/` | Sequencer in SystemVerilog on sg13g2_stdcell, synthesised by `scripts/synth_sequencer.tcl` and written to SPICE by `scripts/sequencer_spice.py`; the real-number model |
 | `flow/` | The sequencer's OpenROAD flow configuration and constraints, run by `scripts/seq_flow.py` |
 | `benches/` | ngspice testbenches; the macro decks are typed out by `scripts/gen_benches.py`; the model's block decks in `benches/model/` |

@@ -46,6 +46,10 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 
 **The strobe pulse vanished at the fast corner in economy mode.** In the first whole sign-off run, `pattern_eco` at ff, 85 C, 1.05 V read its last word as the word before it, 16 bit errors. A run of the same deck with the control lines saved showed DONE rising at 3.37 ns into the cycle and STROBE reaching only 0.14 V, where the read before it had a pulse of 0.2 ns. The pulse was opened by DONE through the `nand3b` gate and the `inv_8` driver of 16 latches, and closed by the flop that caught DONE and two short delay cells, so at ff the closing path was barely longer than the opening one. A second flop now catches STROBE itself, and the two delay cells run from it, so the pulse lasts at least the flop's clock-to-output and two delay cells after STROBE has risen, at every corner. The column benches carry the same gates.
 
+**Read access had too little margin for the drawn column.** With the 0.1 ns step cap the read at ss, 1.08 V, 85 C took 4.63 ns, and 1.96 ns of it passed before RWL_EN rose. PRE_B fell 0.83 ns after CLK, behind the clock buffer and the arm flop's clock-to-output, and the window then stayed open 0.87 ns although a bitline restores from 0 V to 90 % of the supply in 0.25 ns there. A low-transparent latch now holds the access request through the clock's high phase, so the window gate takes the CLK pin itself and PRE_B falls at 0.45 ns. One `dlygate4sd2_1` in place of two `dlygate4sd3_1` closes the window after 0.43 ns, and the read delay cell is a `dlygate4sd1_1`. RWL_EN rises at 1.17 ns and the read takes 3.81 and 3.87 ns (a 0 and a 1) on the read-path slice, 0.77 ns less. The window is at least 1.6 times the 90 % restore time at ss and ff in both modes (run records, Read access recovery).
+
+**A clock stopped high after a write held the write open.** The write window lasted as long as CLK was high, so a clock stopped high after a write left WWL, the cut and the write drivers on, and the macro drew 1.11 uA at ff, 85 C, 1.05 V. A write-arm flop now opens the window and a chain of delay cells closes it by clearing the flop, so the clock's high time only re-arms the write. The chain is long enough at ff for the word-line window that the write margin is taken with (2.5 ns at 1.08 V, 8 ns at 0.95 V), so it is longer at ss, and SPEED_L picks the economy tap. An AND gate after every second or third delay cell lets the chain empty within four steps once the window closes, because a chain that emptied cell by cell was still high when the next write opened at ss and would have ended it at once.
+
 ## Whole-macro simulation
 
 **The operating point takes a minute.** Newton iteration fails on the whole macro and ngspice falls back to gmin stepping, which took 67 s at typ. Starting from zero supplies and ramping them instead stopped with a time step too small at 0.78 ns, so the decks keep the operating point.
@@ -74,7 +78,9 @@ After the fifth whole run, the `access_eco` deck at slow, 0 C that stops at 163 
 
 **The first missing-contact fault changed nothing.** Leaving out the contact from a cell's read stack to the bitline did not open anything, because that contact is shared with the mirrored neighbour. The planted fault now leaves out the Q gate-line contact of row 5, which belongs to that cell alone, and LVS reports 138 nets against 137.
 
-**The extracted bitline carries more wire than its estimate.** The drawn column's bitline has 14.9 fF of wiring (5.3 fF to VSS and 2.9 fF to VDD among it) against the schematic's 6 fF estimate, mostly from the Metal2 bitline running about 11 um through the periphery to the sense stage. It was 17.8 fF before the array's VSS track was moved away from the bitline. The macro still simulates the schematic column until the replica load is reset from this figure (pending `column_in_macro`).
+**The extracted bitline carries more wire than its estimate.** The drawn column's bitline has 14.9 fF of wiring (5.3 fF to VSS and 2.9 fF to VDD among it) against the schematic's 6 fF estimate, mostly from the Metal2 bitline running about 11 um through the periphery to the sense stage. It was 17.8 fF before the array's VSS track was moved away from the bitline. The macro now simulates the extracted column, and the replica's load of four bitlines carries four times this wiring (59.6 fF in place of a 40 fF estimate).
+
+**The extracted word lines carry four times their estimate.** Each drawn column holds its three word lines in Metal3 across its whole 5.10 um width, with via stacks down to its cells' gates, and its extraction gives 1.89, 1.86 and 2.00 fF on RWL, WWL and WWLB (0.73 fF of RWL's is to the WWL of the same row). That is about 30 fF across 16 columns, against the 8 fF that the schematic macro carried for a whole row, so the macro keeps only a 0.5 fF stub from the row driver to the first column as an estimate. With the extracted column and the replica's load reset, the fast-mode read access at slow, 85 C went from 4.63 to 4.96 ns (`access_fast`, one run each). The model bench then failed twice at the slow corner. In economy mode RWL reached 99 % of the supply only 1.2 ns after its source edge, inside the window where the cell current is taken, and in fast mode the reference's read of 1 had not changed Q when its deck stopped, 1 ns after the clock fell. The current is now taken from 1.5 ns after the edge, and the reference runs 3 ns past the clock's high time.
 
 ## Model and sequencer flow
 

@@ -1,6 +1,6 @@
 # Run records
 
-Every figure on this page comes from the schematic netlists (leaf cells netlisted by xschem, the typed-out column and top level, and the sequencer as synthesised by Yosys onto kit cells), with no layout extracted. Each whole CI run below is `bash .ci/run` on a fresh clone of the named commit with an empty HOME, on this machine's 8 cores, with the locked limits beside the clone where `signoff lock` looks for them.
+Every figure on this page comes from the schematic netlists (leaf cells netlisted by xschem, the typed-out column and top level, and the sequencer as synthesised by Yosys onto kit cells), with no layout extracted, except in the section Extracted column, whose runs name the column that they simulate. Each whole CI run below is `bash .ci/run` on a fresh clone of the named commit with an empty HOME, on this machine's 8 cores, with the locked limits beside the clone where `signoff lock` looks for them.
 
 Times per run are taken from the run folders that `signoff run` leaves in `build/signoff/potbuf/`: the time between the writing of a run's command file and the last write of its log. Each ngspice run uses one thread (`set num_threads=1` in every deck), and `signoff run` ran eight at a time on eight cores, so these elapsed times stand for CPU time; they were not read from the operating system. The decks' `rusage` line left nothing in the logs, so CPU time was not read from ngspice either.
 
@@ -104,6 +104,66 @@ Each block's shortest bench was run once at the crossings of the specified range
 | fs, 85 C | 0.827 | 1.861 | 373.8, 387.3 | 349.4 | |
 
 Every strobe-margin run read its 0 correctly. The drawn column's configuration has only the typical, slow and fast corners, so it was run at the slow and fast crossings alone.
+
+## Extracted column
+
+The macro configuration lists the drawn column as a cell with its layout, so every macro bench, `column_fast`, `column_eco` and `model` simulate the netlist that Magic extracts from `build/column/column.gds`. You can write that netlist with `signoff extract signoff/potbuf.toml column` (to `build/extracted/column.spice`), and the run folders' `cells.spice` holds the same subcircuit. The wiring below is the sum of its capacitors on each net.
+
+| Net of one column | Extracted wiring | Estimate it replaces |
+|---|---|---|
+| BL | 14.9 fF (5.3 fF to VSS, 2.9 fF to VDD, 2.2 fF to the 16 read word lines) | 6 fF |
+| RWL, WWL, WWLB (mean of 16 rows) | 1.89, 1.86 and 2.00 fF, about 30 fF each across 16 columns | 8 fF across 16 columns |
+| PRE_B, SEN_B, WE, STROBE, D | 1.19, 2.07, 3.21, 1.64 and 2.14 fF | none; the 12 fF phase-line and 8 fF data-line estimates remain |
+
+The replica's wiring of four bitlines is now 59.6 fF (4 x 14.9 fF) in place of 40 fF, and the word-line estimate is a 0.5 fF stub from the row driver to the first column. The replica's tap is unchanged.
+
+Each run below is one `signoff sim signoff/potbuf.toml` command with `-j 1` and one ngspice thread, at most two at a time on the shared 8 cores. CPU is the user time of the command. The schematic-column runs were made on commit e8de1bf, the extracted-column runs on the working tree with the changes above. The sign-off command prints these rows as met on the schematic, because the other blocks are still schematics. Every read in these runs returned its data.
+
+| Bench and options | Column | Figure | CPU |
+|---|---|---|---|
+| `access_fast --corner slow --samples 0 --at temp=85` | schematic | read access 4.627 ns | 314 s |
+| `access_fast --corner slow --samples 0 --at temp=85` | extracted | read access 4.961 ns | 302 s |
+| `column_fast --corner slow` (10 samples) | schematic | strobe margin mean 1.103 ns, sigma 0.079 ns, mean minus 3 sigma 0.866 ns | 38 s |
+| `column_fast --corner slow` (10 samples) | extracted | strobe margin mean 0.862 ns, sigma 0.078 ns, mean minus 3 sigma 0.627 ns | 32 s |
+| `column_eco --corner fast` (10 samples) | schematic | strobe margin mean 1.323 ns, sigma 0.058 ns, mean minus 3 sigma 1.149 ns | 48 s |
+| `column_eco --corner fast` (10 samples) | extracted | strobe margin mean 1.154 ns, sigma 0.055 ns, mean minus 3 sigma 0.990 ns | 49 s |
+| `column_fast --corner typ,fast,sf,fs` (10 samples each) | extracted | strobe margin, mean minus 3 sigma: 0.416, 0.327, 0.557 and 0.489 ns | 135 s |
+| `column_eco --corner typ,slow,sf,fs` (10 samples each) | extracted | strobe margin, mean minus 3 sigma: 1.349, 2.167, 2.021 and 1.265 ns | not read |
+| `access_eco --corner slow --samples 0 --at temp=85` | extracted | read access 8.457 ns | 405 s |
+| `model --corner slow --samples 0` | extracted | access error 0.63 %, bitline error 1.78 %, strobe margin 0.506 ns; transistor reference 4.861 ns in fast mode and 8.901 ns in economy mode; bitline capacitance fitted at 42.7 and 42.5 fF | 184 s |
+
+The fast-mode read access at slow, 85 C now leaves 0.04 ns of the 5 ns limit. No whole sign-off run has been made with the extracted column, and the stop-rate deck, which now takes the extracted column and the missing columns' extracted wiring, has not been rerun.
+
+## Read access recovery
+
+The phase times below come from a read-path slice made by the stop-rate generator (`scripts/stop_rate.py`: the synthesised sequencer, the decoder, the replica and two columns, the other 14 columns as capacitors), with one run for each line, resetting, writing word 15 with zeros, reading it twice, writing ones and reading it again, at 40 % clock duty. Times are from CLK at half the supply, for the first read of zeros. The slice decks were run from a scratch script outside the project, which is not committed. The whole-macro figures are single `signoff sim signoff/potbuf.toml access_fast --corner slow --samples 0 --at temp=85 -j 1` runs.
+
+| ss, 1.08 V, 85 C, fast mode | Before, schematic column | After, schematic column | After, extracted column |
+|---|---|---|---|
+| PRE_B falls | 0.83 ns | 0.45 ns | 0.46 ns |
+| PRE_B rises | 1.70 ns | 0.88 ns | 0.89 ns |
+| Bitline from 0 V back to 90 % | | 0.70 ns | 0.73 ns |
+| RWL_EN rises | 1.96 ns | 1.17 ns | 1.18 ns |
+| Bitline at half the supply | 2.98 ns | 2.37 ns | 2.67 ns |
+| Replica bitline at half the supply | 3.26 ns | 2.49 ns | 2.63 ns |
+| DONE rises | 3.82 ns | 3.06 ns | 3.20 ns |
+| STROBE rises | 4.25 ns | 3.48 ns | 3.66 ns |
+| Q, read of 0 and read of 1 (slice) | 4.58 and 4.63 ns | 3.81 and 3.87 ns | 4.09 and 4.20 ns |
+| Whole macro, `access_fast` | 4.627 ns (commit e8de1bf) | 3.866 ns (commit 91a3c3c) | 4.171 ns (work tree after 91a3c3c with the extracted column) |
+
+The same slice at the other ends of the ranges, after the change, with the precharge window against the time a bitline takes from 0 V back to 90 % of the supply:
+
+| Corner, mode | Column | Window | Restore to 90 % | Read of 0 and of 1 | Word-line window of a write | WE falls after CLK |
+|---|---|---|---|---|---|---|
+| ss, 0.95 V, 0 C, economy | schematic | 0.63 ns | 0.33 ns | 7.43 and 7.48 ns | 9.05 ns (first hold chain) | |
+| ss, 0.95 V, 0 C, economy | extracted | 0.62 ns | 0.36 ns | 7.93 and 8.05 ns | 12.33 ns | 18.07 ns |
+| ss, 0.95 V, 85 C, economy | schematic | 0.60 ns | 0.34 ns | 6.94 and 7.00 ns | 12.95 ns | 18.65 ns |
+| ss, 1.08 V, 85 C, fast | extracted | 0.43 ns | 0.27 ns | 4.09 and 4.20 ns | 4.50 ns | 8.74 ns |
+| ff, 1.32 V, 85 C, fast | schematic | 0.21 ns | 0.13 ns | 1.69 and 1.72 ns | | |
+| ff, 1.08 V, 85 C, fast | schematic | 0.28 ns | 0.18 ns | 2.41 and 2.45 ns | 3.19 ns | 6.10 ns |
+| ff, 0.95 V, 85 C, economy | schematic | 0.35 ns | 0.22 ns | 3.87 and 3.92 ns | 8.78 ns | 12.44 ns |
+
+The word-line window at ff is at least the pulse that the write-margin bench applies at the same supply (2.5 ns at 1.08 V, 8 ns at 0.95 V), so that bench does not credit the cell with more time than the sequencer gives. Every read and write in these runs returned its data.
 
 ## Other records
 
