@@ -2,6 +2,7 @@
 """Sequencer through the OpenROAD flow of the ihp-sg13g2 platform"""
 
 import argparse
+import fnmatch
 import os
 import re
 import shutil
@@ -19,7 +20,12 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-PULSES = {"u_window/B": "precharge", "u_strobe_gate/B": "strobe", "u_wwl_and/B": "write word line"}
+DATA_CHECKS = {
+    "u_window/B": "precharge width",
+    "u_window/C": "latched request setup",
+    "u_strobe_gate/B": "strobe width",
+    "u_wwl_and/B": "write word line width",
+}
 CORES = 2
 FLOW_LIMIT = 1800
 DRC_LIMIT = 1200
@@ -27,6 +33,9 @@ STA_LIMIT = 300
 
 INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\w+)\s*\(", re.M)
 KEPT_TYPES = re.compile(r"sg13g2_(dlygate\w+|buf_\d+|inv_\d+)$")
+CONSTRAINED_PIN = re.compile(r"\b(u_[\w*]+)/(\w+)")
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\\?[\w\[\]]+)\s*\)")
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO"}
 NUMBER = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
 
 
@@ -88,11 +97,59 @@ def drc_violations(run_dir):
     return total, rules
 
 
+def connections(verilog):
+    """Pin to net of every kit cell instance, with escaped names unescaped."""
+    cells = {}
+    for match in re.finditer(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", verilog, re.M | re.S):
+        cell_type, name, body = match.groups()
+        pins = {pin: net.lstrip("\\") for pin, net in CONNECTION.findall(body)}
+        cells[name.lstrip("\\")] = (cell_type, pins)
+    return cells
+
+
+def constrained_inputs_moved(rtl, routed, constraints):
+    """Gate inputs named in the constraints that no longer trace back to their RTL net."""
+    written = connections(rtl)
+    placed = connections(routed)
+    drivers = {}
+    for name, (cell_type, pins) in placed.items():
+        for pin, net in pins.items():
+            if pin in OUTPUT_PINS:
+                drivers[net] = (name, cell_type, pins)
+
+    def source(net):
+        # Trace back through the buffers that the flow inserted
+        seen = set()
+        while net in drivers and net not in seen:
+            seen.add(net)
+            name, cell_type, pins = drivers[net]
+            if name.startswith("u_") or not re.fullmatch(r"sg13g2_buf_\d+", cell_type) or "A" not in pins:
+                break
+            net = pins["A"]
+        return net
+
+    moved = []
+    for pattern, pin in sorted(set(CONSTRAINED_PIN.findall(constraints))):
+        names = fnmatch.filter(written, pattern)
+        if not names:
+            raise FlowError(f"the constraints name {pattern}/{pin}, which the RTL does not instantiate")
+        for name in names:
+            if pin in OUTPUT_PINS:
+                continue
+            net = written[name][1].get(pin)
+            if net is None:
+                raise FlowError(f"{name}/{pin} is not connected to a plain net in the RTL")
+            if name not in placed or source(placed[name][1].get(pin, "")) != net:
+                moved.append(f"{name}/{pin}")
+    return moved
+
+
 def sta_script(corner, results, liberty):
     return f"""read_liberty {liberty}
 read_verilog {results / '6_final.v'}
 link_design sequencer
 read_spef {results / '6_final.spef'}
+set sta_corner {corner}
 read_sdc {SDC}
 puts "corner {corner}"
 report_worst_slack -max -digits 4
@@ -129,13 +186,12 @@ def parse_sta(text, corner):
         return f"{start.group(1) if start else '?'} to {end.group(1) if end else '?'}"
 
     rules = text.split("== design rules", 1)[-1].split("== setup", 1)[0]
-    checks = re.findall(r"^(u_window/B|u_strobe_gate/B|u_wwl_and/B) \(\w+\)\s+\S+\s+\S+\s+(-?[0-9.]+) "
-                        r"\((?:MET|VIOLATED)\)$",
-                        text.split("max_delay/setup group clk", 1)[-1].split("group strobe", 1)[0]
-                        + text.split("max_delay/setup group strobe", 1)[-1].split("== design rules", 1)[0],
-                        re.M)
-    if sorted(pin for pin, _ in checks) != sorted(PULSES):
-        raise FlowError(f"{corner}: the pulse width checks are not all in the STA log")
+    pins = "|".join(re.escape(pin) for pin in DATA_CHECKS)
+    setup_ends = (text.split("max_delay/setup group clk", 1)[-1].split("group strobe", 1)[0]
+                  + text.split("max_delay/setup group strobe", 1)[-1].split("== design rules", 1)[0])
+    checks = re.findall(rf"^({pins}) \(\w+\)\s+\S+\s+\S+\s+(-?[0-9.]+) \((?:MET|VIOLATED)\)$", setup_ends, re.M)
+    if sorted(pin for pin, _ in checks) != sorted(DATA_CHECKS):
+        raise FlowError(f"{corner}: the data checks are not all in the STA log")
     return {
         "setup": float(setup.group(1)),
         "hold": float(hold.group(1)),
@@ -193,8 +249,14 @@ def main():
         for name in ["6_final.gds", "6_final.v", "6_final.spef", "6_final.odb"]:
             require(results / name, f"flow result {name}")
 
-        # Count the cells of the routed netlist
+        # Check that every gate input that the constraints name still carries its RTL signal
         netlist = (results / "6_final.v").read_text()
+        moved = constrained_inputs_moved(RTL.read_text(), netlist, SDC.read_text())
+        if moved:
+            raise FlowError("constrained gate inputs moved by the flow: " + ", ".join(moved))
+        print("every gate input that the constraints name carries its RTL signal", flush=True)
+
+        # Count the cells of the routed netlist
         cells = len(re.findall(r"^\s*sg13g2_\w+\s+\S+\s*\(", netlist, re.M))
         print(f"{cells} cells in the routed netlist", flush=True)
 
@@ -239,7 +301,7 @@ def main():
             print(f"  setup {result['setup']:.3f} ns, {result['setup_path']}")
             print(f"  hold {result['hold']:.3f} ns, {result['hold_path']}")
             for pin, slack in result["checks"]:
-                print(f"  {PULSES[pin]} width check at {pin}: slack {float(slack):.3f} ns")
+                print(f"  {DATA_CHECKS[pin]} check at {pin}: slack {float(slack):.3f} ns")
             print(f"  {result['rule_violations']} slew, capacitance or fanout violations")
     except (FlowError, OSError) as error:
         print(f"seq_flow failed: {error}", file=sys.stderr)

@@ -4,7 +4,8 @@
 
 module seq_reset_tb;
 
-  localparam real HALF_PERIOD = 5.0;
+  localparam real FAST_HALF_PERIOD = 5.0;
+  localparam real ECONOMY_HALF_PERIOD = 12.5;
   localparam real DONE_DELAY = 1.5;
   localparam real DONE_RELEASE = 0.3;
   localparam real WAIT_LIMIT = 30.0;
@@ -42,6 +43,9 @@ module seq_reset_tb;
   int missed_events = 0;
   bit timed = 0;
   bit idle_next = 0;
+  real half_period = FAST_HALF_PERIOD;
+  logic speed = 1'b1;
+  realtime write_window = 0.0;
 
   function automatic string output_name(int index);
     case (index)
@@ -58,9 +62,9 @@ module seq_reset_tb;
     endcase
   endfunction
 
-  // Run the clock at 100 MHz
+  // Run the clock at 100 MHz in fast mode and 40 MHz in economy mode
   initial CLK = 1'b0;
-  always #(HALF_PERIOD) CLK = ~CLK;
+  always #(half_period) CLK = ~CLK;
 
   // Model the replica: DONE rises after its discharge if the word line is still up,
   // and falls once the replica precharge is back
@@ -162,7 +166,7 @@ module seq_reset_tb;
     WEN = ~write;
     A = address;
     D = data;
-    SPEED = 1'b1;
+    SPEED = speed;
     @(posedge CLK);
     idle_next = 1;
   endtask
@@ -180,7 +184,19 @@ module seq_reset_tb;
     WEN = 1'b1;
     A = '0;
     D = '0;
-    SPEED = 1'b1;
+    SPEED = speed;
+  endtask
+
+  // Change the mode and the clock while CLK is low, then idle for one cycle
+  task automatic set_mode(input logic fast);
+    @(negedge CLK);
+    speed = fast;
+    half_period = fast ? FAST_HALF_PERIOD : ECONOMY_HALF_PERIOD;
+    #1.0;
+    set_idle();
+    @(posedge CLK);
+    if (fast) $display("%0.3f ns fast mode", $realtime);
+    else $display("%0.3f ns economy mode", $realtime);
   endtask
 
   // Assert RST_N now with every input unknown, clock twice, check, release while CLK is low, check
@@ -204,11 +220,16 @@ module seq_reset_tb;
     check_outputs({label, ", RST_N released"}, 0);
   endtask
 
+  // Write a word and measure its word-line window, which the write times by itself
   task automatic write_word(input logic [3:0] address, input logic [15:0] data);
+    realtime opened;
     start_access(1, address, data);
     wait_output(WWL_EN_BIT, 1'b1, "write");
+    opened = $realtime;
     wait_output(WWL_EN_BIT, 1'b0, "write");
+    write_window = $realtime - opened;
     wait_output(WE_BIT, 1'b0, "write");
+    $display("%0.3f ns write of word %0d: word-line window %0.3f ns", $realtime, address, write_window);
   endtask
 
   task automatic read_word(input logic [3:0] address);
@@ -248,9 +269,10 @@ module seq_reset_tb;
     #0.1;
     apply_reset("read precharge");
 
+    // Reset halfway through the word-line window of the write above
     start_access(1, 4'd5, 16'h5a5a);
     wait_output(WWL_EN_BIT, 1'b1, "write window");
-    #1.0;
+    #(write_window / 2);
     apply_reset("write window");
 
     start_access(1, 4'd10, 16'hffff);
@@ -268,6 +290,15 @@ module seq_reset_tb;
     wait_output(STROBE_BIT, 1'b1, "read strobe");
     #0.05;
     apply_reset("read strobe");
+
+    // Reset halfway through the longer window of an economy-mode write
+    set_mode(1'b0);
+    write_word(4'd3, 16'h00ff);
+    start_access(1, 4'd3, 16'hff00);
+    wait_output(WWL_EN_BIT, 1'b1, "economy write window");
+    #(write_window / 2);
+    apply_reset("economy write window");
+    set_mode(1'b1);
 
     write_word(4'd0, 16'h0001);
     read_word(4'd0);

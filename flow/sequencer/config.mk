@@ -53,6 +53,11 @@ export SEQUENCER_DIR
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
+# The constraints are written on gate pins, so the repair must not swap a gate's inputs
+# or clone a gate, which would move a check or an exception onto another signal
+export SKIP_PIN_SWAP = 1
+export SKIP_GATE_CLONING = 1
+
 # Filler cells without decap cells, and metal fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1

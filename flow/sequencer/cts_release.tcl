@@ -1,7 +1,7 @@
 # Release the kept cells on the registers' clock net
 
-# The clock tree reconnects every load of the net that it buffers, the first delay
-# cell of the clock included, so that cell is released for the tree and kept again after it
+# The clock tree reconnects every load of the net that it buffers, the clock delay cell
+# included, so that cell is released for the tree and kept again after it
 set released {}
 foreach pin [get_pins -quiet -of_objects [get_nets clock] -filter "direction == input"] {
   set cell [get_cells -of_objects $pin]

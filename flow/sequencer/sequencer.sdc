@@ -3,11 +3,11 @@
 set clk_period 10.0
 
 # RST_N must rise at least this long before CLK rises. The staged reset reaches the
-# read-arm flop through a delay cell, and STA of the routed block with the derate needs
-# about 0.74 ns at the worse corner (scripts/seq_flow.py prints it), rounded up here.
+# arm flops through a delay cell, and STA of the routed block with the derate needs
+# about 0.79 ns at the worse corner (scripts/seq_flow.py prints it), rounded up here.
 set reset_recovery 1.0
 
-# Pulse widths at the gates that form them
+# Pulse widths at the gates that form them, at ss, 1.08 V
 #   precharge  restore time of a bitline from 0 V at ss, 1.08 V (Design notes, Column periphery)
 #   strobe     a 0.2 ns STROBE captured at ff, 85 C, 1.05 V in the whole-macro run of the
 #              Design notes (Sequencer and decoder); the latch's own capture time from a
@@ -17,6 +17,16 @@ set reset_recovery 1.0
 set precharge_width 0.35
 set strobe_width 0.20
 set write_width 2.5
+
+# The fast corner's Liberty is at 1.32 V, where the bitline restores and the cell writes
+# faster, so it gets widths of its own from transistor runs at that supply (Run records,
+# Sequencer flow): a bitline restores to 90 % in 0.13 ns at ff, 1.32 V, and a 1.2 ns word
+# line leaves 298 mV of write margin at ff, 1.32 V, -40 C (mean minus 3 sigma, 30 samples).
+# The flow's own runs read this file without a corner and keep the ss widths.
+if { [info exists sta_corner] && $sta_corner eq "fast" } {
+  set precharge_width 0.20
+  set write_width 1.2
+}
 
 # Find a named pin, and stop if the netlist has lost it
 proc sequencer_pin { name } {
@@ -67,30 +77,57 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.10 [get_ports {PRE_B RPRE_B RWL_EN WWL_EN CUT_EN WE STROBE SEN_B}]
 set_load 0.01 [get_ports {A_L[*] D_L[*] SPEED_L}]
 
-# Precharge pulse: the armed access opens it and the delayed clock closes it, so the
-# arm must rise at least precharge_width before the delayed clock
+# Stop the clock at the window gate. Beyond it PRE_B and the write chain are timed as data
+# launched by the clock, because a clock ignores the exceptions below and would pair the
+# write chain with the fall of CLK.
+set_sense -type clock -stop_propagation -clocks [get_clocks clk] [sequencer_pin u_window/Y]
+
+# Precharge pulse: CLK opens it at B and the delayed clock closes it at A_N, so CLK must
+# rise at least precharge_width before the delayed clock
 set_data_check -rise_from [sequencer_pin u_window/A_N] -rise_to [sequencer_pin u_window/B] \
   -setup $precharge_width
 
-# The arm flop is cleared while the delayed clock is high, by the read arm or the write
-# window through the access-start gate, so the fall of the delayed clock never finds
-# it set and cannot open a second precharge window
+# CLK falls only after the delayed clock has closed the window, and the delayed clock falls
+# only after CLK, so neither fall can open or end a window
+set_false_path -fall_through [sequencer_pin u_window/B]
 set_false_path -fall_through [sequencer_pin u_window/A_N]
+
+# Latched request: it must settle before CLK rises at B. The latch opens on the fall of
+# the clock, and OpenSTA pairs that fall with the rise before it, so one cycle is added.
+set_data_check -rise_from [sequencer_pin u_window/B] -to [sequencer_pin u_window/C] -setup 0
+set_multicycle_path -setup 1 -to [sequencer_pin u_window/C]
+
+# The latch is open only while the clock is low, when B holds the gate off, and the hold
+# check at its D keeps CEN steady until it closes. So no path through the latch reaches PRE_B.
+set_false_path -through [get_pins u_access_latch/Q] -through [sequencer_pin u_window/Y]
 
 # Strobe pulse: DONE opens it and the delayed copy of STROBE closes it
 set_data_check -rise_from [sequencer_pin u_strobe_gate/A_N] -rise_to [sequencer_pin u_strobe_gate/B] \
   -setup $strobe_width
 
-# Write word line: the second stagger step opens it and the end of the write window
-# closes it, at the shortest clock high time. OpenSTA pairs the opening rise with the
-# fall before it, so one cycle is added to reach the fall that ends the same write.
-set_data_check -fall_from [sequencer_pin u_wwl_and/A] -rise_to [sequencer_pin u_wwl_and/B] \
+# Write word line: the second stagger step opens it, and the end of the hold closes it
+# through the arm flop's clear. STA does not time through a flop's reset to its output,
+# so the check ends at the hold and leaves out the clear, which only lengthens the window.
+# It times the fast-mode hold, the earlier input of the mode select. The economy hold has
+# no Liberty at its supply and is timed at transistor level.
+set_data_check -rise_from [sequencer_pin u_write_done/B] -rise_to [sequencer_pin u_wwl_and/B] \
   -setup $write_width
-set_multicycle_path -setup 1 -to [sequencer_pin u_wwl_and/B]
 
-# The release of RST_N reaches the write stagger through the precharge gate, but the
-# write request is cleared while RST_N is held, so that release cannot open a window
-set_false_path -rise_from [get_ports RST_N] -to [sequencer_pin u_wwl_and/B]
+# Each of these gates ANDs a signal with its own later copy, so the earlier input never
+# makes the gate's last rise: write_armed at the window gate, and the window at each hold
+# gate. The hold falls only after the window's fall has already emptied its gate, so the
+# hold's own fall never ends write_end either.
+set_false_path -rise_through [sequencer_pin u_write_window/A]
+set_false_path -rise_through [get_pins u_hold_gate_*/B]
+set_false_path -fall_through [get_pins u_hold_gate_*/A]
+
+# SPEED_L is registered on the edge that arms the write, while every hold gate is still low,
+# so the mode select cannot end a window
+set_false_path -through [sequencer_pin u_write_end/S]
+
+# The release of RST_N reaches the write window, but the arm flop stays clear until the next
+# clock edge, so that release cannot open a window
+set_false_path -rise_from [get_ports RST_N] -through [sequencer_pin u_write_window/X]
 
 # Derate every delay by 5 %
 set_timing_derate -early 0.95

@@ -90,4 +90,8 @@ After the fifth whole run, the `access_eco` deck at slow, 0 C that stops at 163 
 
 **The clock tree narrowed the precharge window.** The flow's clock-tree builder put the first clock delay cell on a shorter branch as a sink, which cut the precharge window by about 0.1 ns (-0.104 ns slack at the fast corner). The flow joins that cell to the arm flop's leaf buffer after the tree is built.
 
+**The new write check was paired with the fall of CLK.** Once CLK itself drove the precharge window gate, STA carried the clock through PRE_B into the write window, where a clock ignores exceptions, so the word-line check on the self-timed write compared its hold chain with a window opened by the clock's fall (-10.04 ns of slack in STA of the synthesised netlist with the slow Liberty). The constraints now stop the clock at the window gate's output, so PRE_B and the write chain are timed as data launched by the clock, and the exceptions on the write gates apply.
+
+**The flow's repair moved a constraint and narrowed the precharge window.** The write check misses at the fast corner, and the setup repair worked on its path. It swapped the inputs of the write window gate, which put the exception written for write_armed on PRE_B, and because the check's data path runs through the clock tree to the delay cell, it upsized the tree buffers in front of that cell and split its leaf net. In one `make seq-flow` run the precharge check at the fast corner came to -0.050 ns, against -0.009 ns in the run of the run records with the tree kept as built. The flow now skips pin swaps and gate cloning, checks after routing that every gate input named in the constraints still carries its RTL signal, and keeps the clock tree's buffers and nets as built. The delay cell is still joined to a flop's leaf after the tree is built, now the read-arm flop's, because the window opens on the CLK pin and gains the tree's whole latency there.
+
 **The routed sequencer misses the kit deck's density rules.** Density minimums of 35 % Activ and 35 % on Metal1 to Metal5 apply to a whole chip. The 112 um block holds 14.8 % Activ and 8.5 to 21.9 % metal, and the stock fill reaches only TopMetal1 and TopMetal2, so the deck reports 7 density markers and nothing else. The row stays pending.

@@ -90,6 +90,32 @@ Cuts proposed here and not made, each of which keeps every row's corners, sample
 
 The 0.1 ns step costs 1.7 % more CPU in fast mode and about 18 % more in economy mode (seeds 0 to 3 side by side: 258 s against 220 s a variant), because the extra points fall where the circuit is quiet and converge in few iterations. The macro decks took the 0.1 ns step on this table, and runs 6 and 7 are the two whole runs with it, in which every macro run reached its end.
 
+## Sequencer flow
+
+`make seq-flow` times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate, and the table gives the worse corner of each figure. Both runs below are on the RTL of commit 91a3c3c (precharge window opened by the CLK pin, self-timed write) in the work tree. The first held the fast corner to the widths defined at ss, 1.08 V. The second gives the fast corner widths of its own from transistor runs at 1.32 V, listed after the table.
+
+| Run | Route violations | DRC markers | Setup slack (ns) | Hold slack (ns) | RST_N before CLK (ns) | Cells |
+|---|---|---|---|---|---|---|
+| fast corner held to the ss widths | 0 | 7, all density | -1.123 (fast) | 0.234 (fast) | 0.786 (slow), against the 1.0 ns constraint | 197 |
+| fast corner with its own widths | 0 | 7, all density | 0.141 (fast) | 0.234 (fast) | 0.786 (slow) | 197 |
+
+| Check | Width, slow and fast | Slow corner slack (ns) | Fast corner slack (ns), first run | Fast corner slack (ns), second run |
+|---|---|---|---|---|
+| Precharge width at u_window/B | 0.35 and 0.20 ns | 0.466 | -0.009 | 0.141 |
+| Write word line width at u_wwl_and/B | 2.5 and 1.2 ns | 0.724 | -1.123 | 0.177 |
+| Latched request setup at u_window/C | | 3.082 | 3.611 | 3.611 |
+| Strobe width at u_strobe_gate/B | 0.20 ns | 0.914 | 0.271 | 0.271 |
+
+The fast corner's widths come from these runs:
+
+| Run | Figure |
+|---|---|
+| Read-path slice at ff, 1.32 V, 85 C (Read access recovery above) | a bitline restores from 0 V to 90 % in 0.13 ns, so 0.20 ns keeps 1.5 times that |
+| `signoff sim signoff/potbuf.toml write_margin --corner fast --at vdd=1.32 --at temp=-40 --at window=1.2e-9 --samples 30` | write margin 297.9 mV, mean minus 3 sigma over 30 samples |
+| the same with `--samples 0` and windows of 0.3, 0.6 and 2.5 ns | nominal write margin 258.5, 315.4 and 388.2 mV |
+
+At the fast corner the hold chain from the second write stagger step to the end of the hold takes 1.61 ns, and the word-line check's data path opens the window through PRE_B about 0.18 ns later than the hold's reference path, which the check counts against the width. The reset test with the fast Liberty delays (`make seq-reset`) gives a word-line window of 1.96 ns in fast mode, against 4.50 ns with the slow delays. The same run, which also resets an economy-mode write halfway through its window, left no output unknown and found no order violation or reset value error at either corner.
+
 ## Crossings
 
 Each block's shortest bench was run once at the crossings of the specified ranges, on the schematic with nominal devices (`signoff sim signoff/potbuf.toml BENCH --corner C --at ... --samples 0`, and `signoff/column.toml` for the drawn column on its extracted netlist), outside CI. Fast-mode benches run at 1.08 V and economy-mode benches at 0.95 V, the lowest supply of each mode. Every bench worked at every crossing, so no row was added.
