@@ -108,10 +108,15 @@ stands in ``signoff/pending``.
        with the 0.1 ns step cap), and the drawn column adds bitline and
        word-line capacitance.
      - serious
-     - Not done yet. The drawn bitline carries 14.9 fF of wiring against the
-       6 fF estimate, so the recovery comes before the extracted column goes
-       into the macro.
-     - Pending (``access_recovery``, ``column_in_macro``).
+     - A latch holds the access request through the clock's high phase, so
+       the precharge window opens on the CLK pin itself (PRE_B falls at
+       0.45 ns in place of 0.83 ns), and one short delay cell closes it after
+       0.43 ns, against a restore of 0.27 ns to 90 % of the supply. The read
+       takes 3.87 ns on the schematic and 4.17 ns on the extracted column.
+       This changes where the precharge starts, so it went to a fresh
+       reviewer with the self-timed write (rows below).
+     - ``access_fast`` at slow, 0 and 85 C (``read_fast``); phase times
+       before and after in ``doc/run_records.md`` (Read access recovery).
    * - The column benches carry a hand-written copy of the strobe gates,
        which can drift from the RTL while the strobe rows still pass.
      - moderate
@@ -129,8 +134,69 @@ stands in ``signoff/pending``.
    * - A clock stopped high after a write holds the write window open, and
        the macro then draws 1.11 uA at the fast corner, 85 C, 1.05 V.
      - moderate
-     - Not done yet. The write is to end on the sequencer's own timing.
-     - Pending (``write_self_timed``).
+     - A write-arm flop opens the window and a chain of delay cells, one tap
+       for each mode, clears it, so the clock's high time only re-arms the
+       write. The word-line window is at least the write margin's pulse
+       (2.5 ns at 1.08 V, 8 ns at 0.95 V) at the fast corner, and the flow
+       times it with a check of its own.
+     - ``standby`` bench, case ``write_high_idd`` (standby current and data
+       with the clock stopped high after a write); ``seq_flow`` write check;
+       windows in ``doc/run_records.md`` (Read access recovery).
+   * - Second review, of the precharge and self-timed write change: with
+       SPEED at 0 and the clock still at 100 MHz, the next clock edge finds
+       an economy write still open and loads the next address and data
+       under it.
+     - serious
+     - Economy mode is specified for 40 MHz, and the pin notes now say so:
+       the clock must be slowed to 40 MHz before SPEED falls. An interlock
+       that holds the registers during a write was not built.
+     - README (Pins); ``pattern_eco`` and ``access_eco`` run economy mode at
+       40 MHz.
+   * - Second review: CEN was sampled twice, by the precharge request latch
+       and by the arm flops, so a late CEN could arm a read behind a short
+       or missing precharge pulse (0.19 ns window with CEN 0.235 ns before
+       CLK at ss, 1.08 V, 85 C).
+     - moderate
+     - Both arm flops take the latched request, so they agree with the
+       precharge window. The inputs must be stable 1.0 ns before CLK rises
+       (the full window needs 0.41 ns at ss, 1.08 V, 85 C), and the flow
+       checks the latched request's setup at the window gate. The economy
+       supply was not run for this case.
+     - ``seq_flow`` (latched request setup check); README (Pins).
+   * - Second review: the arm flops were cleared through the first reset
+       delay stage, which takes 1.15 ns at ss, 0.95 V, 0 C, so a write
+       released 1.0 ns after RST_N was lost.
+     - moderate
+     - The arm flops are cleared by RST_N directly, since the word lines
+       already fall on RST_N. The longest recovery path is now the
+       registers' clear, 0.81 ns at the slow Liberty, and the pin notes give
+       1.5 ns below 1.08 V.
+     - ``seq_flow`` (``reset_recovery_ns``); the transistor-level case stays
+       pending (``reset_recovery``).
+   * - Second review: the flow's clock-tree repair, its write word-line check,
+       the reset fault patch and the model still assumed a write that ends on
+       the clock's fall.
+     - moderate
+     - The tree repair ties the precharge delay cell to the read arm's leaf,
+       the flow checks the hold chain's width, the fault patch applies to the
+       new RTL, and the model times the write from its word-line window.
+     - ``seq_flow``, ``seq_reset``, the ``speed_l_reset`` fault and the
+       ``model`` bench.
+   * - Second review: the word-line window is shorter than the write-margin
+       pulse at the top of each supply range (2.08 ns at ff, 1.32 V, 0 C and
+       6.44 ns at ff, 1.05 V, 0 C).
+     - minor
+     - The cell writes faster there. The write margin with those shorter
+       pulses is 366 mV (1.9 ns at ff, 1.32 V, 0 C) and 249 mV (6 ns at ff,
+       1.05 V, 0 C), mean minus 3 sigma over 30 samples.
+     - ``doc/run_records.md`` (Read access recovery).
+   * - Second review: SEN_B switched off for 0.66 ns inside every write,
+       because the sense enable waited for the write window.
+     - minor
+     - The sense and decoder enables take the write arm, which is high from
+       the clock edge.
+     - Read-path slice runs in ``doc/run_records.md`` (SEN_B stays on
+       through the write).
    * - The whole CI grows past its CPU budget, and a later machine may have
        only 2 cores.
      - moderate

@@ -23,7 +23,7 @@ module potbuf_model #(
   parameter real T_STROBE_Q_FALL_NS_FAST = -1.0,
   parameter real T_STROBE_Q_RISE_NS_FAST = -1.0,
   parameter real T_CLK_WWL_NS_FAST = -1.0,
-  parameter real T_CLKFALL_WWL_NS_FAST = -1.0,
+  parameter real T_WWL_WINDOW_NS_FAST = -1.0,
   parameter real T_WRITE_NS_FAST = -1.0,
   parameter real VDD_ECO = -1.0,
   parameter real T_CLK_RWL_EN_NS_ECO = -1.0,
@@ -38,7 +38,7 @@ module potbuf_model #(
   parameter real T_STROBE_Q_FALL_NS_ECO = -1.0,
   parameter real T_STROBE_Q_RISE_NS_ECO = -1.0,
   parameter real T_CLK_WWL_NS_ECO = -1.0,
-  parameter real T_CLKFALL_WWL_NS_ECO = -1.0,
+  parameter real T_WWL_WINDOW_NS_ECO = -1.0,
   parameter real T_WRITE_NS_ECO = -1.0,
 
   // Cells this many sigma of read current below the mean, for margin studies
@@ -93,12 +93,12 @@ module potbuf_model #(
         I_CELL_UA_FAST <= 0 || I_CELL_SIGMA_FAST < 0 || V_PRE_FAST <= 0 || V_TRIP_FAST <= 0 ||
         T_REPLICA_NS_FAST <= 0 || T_DONE_STROBE_NS_FAST <= 0 ||
         T_STROBE_Q_FALL_NS_FAST <= 0 || T_STROBE_Q_RISE_NS_FAST <= 0 || T_CLK_WWL_NS_FAST <= 0 ||
-        T_CLKFALL_WWL_NS_FAST <= 0 || T_WRITE_NS_FAST <= 0 ||
+        T_WWL_WINDOW_NS_FAST <= 0 || T_WRITE_NS_FAST <= 0 ||
         VDD_ECO <= 0 || T_CLK_RWL_EN_NS_ECO <= 0 || T_CLK_RWL_NS_ECO <= 0 || C_BL_FF_ECO <= 0 ||
         I_CELL_UA_ECO <= 0 || I_CELL_SIGMA_ECO < 0 || V_PRE_ECO <= 0 || V_TRIP_ECO <= 0 ||
         T_REPLICA_NS_ECO <= 0 || T_DONE_STROBE_NS_ECO <= 0 ||
         T_STROBE_Q_FALL_NS_ECO <= 0 || T_STROBE_Q_RISE_NS_ECO <= 0 || T_CLK_WWL_NS_ECO <= 0 ||
-        T_CLKFALL_WWL_NS_ECO <= 0 || T_WRITE_NS_ECO <= 0)
+        T_WWL_WINDOW_NS_ECO <= 0 || T_WRITE_NS_ECO <= 0)
       $fatal(1, "potbuf_model: a timing parameter is unset; take them from the model fit");
   end
 
@@ -160,9 +160,8 @@ module potbuf_model #(
     value = data;
     start_ns = $realtime;
     on_ns = start_ns + pick(T_CLK_WWL_NS_FAST, T_CLK_WWL_NS_ECO);
-    @(negedge CLK);
-    off_ns = $realtime + pick(T_CLKFALL_WWL_NS_FAST, T_CLKFALL_WWL_NS_ECO);
-    #(pick(T_CLKFALL_WWL_NS_FAST, T_CLKFALL_WWL_NS_ECO));
+    off_ns = on_ns + pick(T_WWL_WINDOW_NS_FAST, T_WWL_WINDOW_NS_ECO);
+    #(off_ns - start_ns);
     if (resets != start_resets) begin
       memory[word] = 'x;
       $display("potbuf_model: word %0d: write cut short by reset", word);

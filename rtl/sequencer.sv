@@ -24,7 +24,7 @@ module sequencer (
 
   logic clock, clock_late;
   logic access_requested, window_b, precharge_on;
-  logic read_armed, arm_clear_b, reset_late, reset_later, reset_last;
+  logic read_armed, arm_clear_b, reset_sync, reset_late, reset_later, reset_last;
   logic read_line, read_ready, done_seen, done_seen_b;
   logic strobe_seen, strobe_mid, strobe_late, strobe_later;
   logic write_armed, write_line, write_clear_b, write_done_b, write_end;
@@ -36,11 +36,14 @@ module sequencer (
   // Buffer the clock
   sg13g2_buf_8 u_clock_buffer (.X(clock), .A(CLK));
 
-  // Register the inputs, cleared on the clock while reset is held
+  // Register the inputs, cleared on the clock while reset is held.
+  // The clear takes a buffered copy of RST_N, so that the flow can buffer its fanout
+  // without touching the kept cells on RST_N itself.
+  sg13g2_buf_2 u_reset_buffer (.X(reset_sync), .A(RST_N));
   always_ff @(posedge clock) begin
-    A_L           <= RST_N ? A : '0;
-    D_L           <= RST_N ? D : '0;
-    SPEED_L       <= RST_N & SPEED;
+    A_L           <= reset_sync ? A : '0;
+    D_L           <= reset_sync ? D : '0;
+    SPEED_L       <= reset_sync & SPEED;
   end
 
   // Stage the reset: word lines on RST_N, then the cut, the write drivers and the precharge.
@@ -63,10 +66,11 @@ module sequencer (
   sg13g2_nand2_2 u_precharge_gate (.Y(precharge_on), .A(window_b), .B(reset_last));
   sg13g2_inv_8 u_precharge_driver (.Y(PRE_B), .A(precharge_on));
 
-  // Arm a read on the clock, cleared when the read has closed or on reset
-  sg13g2_nor2b_1 u_arm_clear (.Y(arm_clear_b), .A(strobe_later), .B_N(reset_late));
+  // Arm a read on the clock, cleared when the read has closed or on reset.
+  // Both arms take the latched request, so they agree with the precharge window on CEN.
+  sg13g2_nor2b_1 u_arm_clear (.Y(arm_clear_b), .A(strobe_later), .B_N(RST_N));
   sg13g2_dfrbpq_1 u_read_arm (
-    .Q(read_armed), .CLK(clock), .D(RST_N & ~CEN & WEN), .RESET_B(arm_clear_b)
+    .Q(read_armed), .CLK(clock), .D(access_requested & WEN), .RESET_B(arm_clear_b)
   );
 
   // Delay the read line past the start of the precharge window
@@ -91,7 +95,7 @@ module sequencer (
 
   // Arm a write on the clock, cleared at the end of its own window or on reset
   sg13g2_dfrbpq_1 u_write_arm (
-    .Q(write_armed), .CLK(clock), .D(RST_N & ~CEN & ~WEN), .RESET_B(write_clear_b)
+    .Q(write_armed), .CLK(clock), .D(access_requested & ~WEN), .RESET_B(write_clear_b)
   );
   sg13g2_dlygate4sd1_1 u_write_line (.X(write_line), .A(write_armed));
 
@@ -138,10 +142,10 @@ module sequencer (
   // the window has closed, and the flop then waits for the next clock edge.
   // The gates in the hold empty it within four steps of the window closing.
   sg13g2_nand2_1 u_write_done (.Y(write_done_b), .A(write_window), .B(write_end));
-  sg13g2_and2_1 u_write_clear (.X(write_clear_b), .A(write_done_b), .B(reset_late));
+  sg13g2_and2_1 u_write_clear (.X(write_clear_b), .A(write_done_b), .B(RST_N));
 
   // Release the replica precharge and enable the decoder for an armed read or a write and its tail
-  sg13g2_or3_1 u_pre_or (.X(pre_or), .A(read_armed), .B(write_window), .C(write_3));
+  sg13g2_or3_1 u_pre_or (.X(pre_or), .A(read_armed), .B(write_armed), .C(write_3));
   sg13g2_and2_1 u_rpre_and (.X(rpre_and), .A(pre_or), .B(reset_last));
   sg13g2_buf_8 u_pre_buffer (.X(RPRE_B), .A(rpre_and));
 

@@ -119,7 +119,6 @@ def fit_sequencer(waves, plan):
     time = waves["time"]
     half = supply_of(waves) / 2
     clock_write = crossing(time, waves["clk"], half, "rise", after=plan["t_write"] - 0.5e-9)
-    clock_write_fall = crossing(time, waves["clk"], half, "fall", after=clock_write)
     clock_read = crossing(time, waves["clk"], half, "rise", after=plan["t_read"] - 0.5e-9)
     wwl_on = crossing(time, waves["wwl15"], half, "rise", after=clock_write)
     wwl_off = crossing(time, waves["wwl15"], half, "fall", after=wwl_on)
@@ -140,7 +139,7 @@ def fit_sequencer(waves, plan):
         "t_done_strobe": strobe - done,
         "t_strobe_width": strobe_end - strobe,
         "t_clk_wwl": wwl_on - clock_write,
-        "t_clkfall_wwl": wwl_off - clock_write_fall,
+        "t_wwl_window": wwl_off - wwl_on,
         "t_cut_lead": wwl_on - wwlb_off,
         "t_cut_lag": wwlb_on - wwl_off,
     }
@@ -410,7 +409,7 @@ MODEL_PARAMETERS = [
     ("T_STROBE_Q_FALL_NS", "t_strobe_q_fall", 1e9),
     ("T_STROBE_Q_RISE_NS", "t_strobe_q_rise", 1e9),
     ("T_CLK_WWL_NS", "t_clk_wwl", 1e9),
-    ("T_CLKFALL_WWL_NS", "t_clkfall_wwl", 1e9),
+    ("T_WWL_WINDOW_NS", "t_wwl_window", 1e9),
     ("T_WRITE_NS", "t_write", 1e9),
 ]
 

@@ -149,8 +149,8 @@ def sequencer_waves(plan, supply=1.2):
         "rwl15": pulse(time, read + 1.5 * NS - half, done + 0.6 * NS, high=supply),
         "done": pulse(time, done - half, done + 1.5 * NS, high=supply),
         "strobe": pulse(time, done + 0.3 * NS - half, done + 0.9 * NS - half, high=supply),
-        "wwl15": pulse(time, write + 2.5 * NS - half, write + high + 1.6 * NS - half, high=supply),
-        "wwlb15": supply - pulse(time, write + 2.0 * NS - half, write + high + 1.9 * NS - half, high=supply),
+        "wwl15": pulse(time, write + 2.5 * NS - half, write + 5.5 * NS - half, high=supply),
+        "wwlb15": supply - pulse(time, write + 2.0 * NS - half, write + 5.8 * NS - half, high=supply),
     }
 
 
@@ -163,7 +163,7 @@ def test_sequencer_fit_known_answer():
     assert result["t_done_strobe"] == pytest.approx(0.3 * NS, abs=1e-12)
     assert result["t_strobe_width"] == pytest.approx(0.6 * NS, abs=1e-12)
     assert result["t_clk_wwl"] == pytest.approx(2.5 * NS, abs=1e-12)
-    assert result["t_clkfall_wwl"] == pytest.approx(1.6 * NS, abs=1e-12)
+    assert result["t_wwl_window"] == pytest.approx(3.0 * NS, abs=1e-12)
     assert result["t_cut_lead"] == pytest.approx(0.5 * NS, abs=1e-12)
     assert result["t_cut_lag"] == pytest.approx(0.3 * NS, abs=1e-12)
 
@@ -321,7 +321,7 @@ def block_fits(scale=1.0):
     column = {"vdd": 1.2, "v_pre": 1.29, "v_trip": 0.44, "i_cell": 47e-6, "c_bl": 34e-15,
               "t_strobe_q_fall": 0.19e-9, "t_strobe_q_rise": 0.23e-9}
     sequencer = {"t_clk_rwl_en": 1.36e-9, "t_clk_rwl": 1.51e-9, "t_done_strobe": 0.29e-9,
-                 "t_clk_wwl": 2.54e-9, "t_clkfall_wwl": 1.57e-9}
+                 "t_clk_wwl": 2.54e-9, "t_wwl_window": 4.5e-9}
     return {"column": {key: value * scale for key, value in column.items()},
             "sequencer": sequencer, "replica": {"t_replica": 1.13e-9},
             "cell_write": {"t_write": 0.26e-9}, "mismatch": {"i_cell_sigma": 0.055}}

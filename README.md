@@ -78,13 +78,13 @@ A rising CLK edge registers the inputs. In a read, the precharge pulse ends, RWL
 | A[3:0] | in | Word address, registered |
 | D[15:0] | in | Write data, registered |
 | SPEED | in | 1 fast mode, 0 economy mode, registered |
-| RST_N | in | Asynchronous reset of the sequencer, active low, released while CLK is low and at least 1.0 ns before CLK rises |
+| RST_N | in | Asynchronous reset of the sequencer, active low, released while CLK is low and at least 1.0 ns before CLK rises (1.5 ns below 1.08 V) |
 | Q[15:0] | out | Read data from the sense latches, held until the next read |
 | VDD | supply | Array and analog periphery |
 | VDDL | supply | Sequencer standard cells, at the same voltage as VDD |
 | VSS | ground | Common ground |
 
-The sense latches power up in a random state, so Q is undefined until the first read. Change the supply only while CEN is high, and set SPEED to 0 before the supply falls below 1.08 V.
+The sense latches power up in a random state, so Q is undefined until the first read. CEN, WEN, A, D and SPEED must be stable at least 1.0 ns before CLK rises. With SPEED at 1 the clock may run at up to 100 MHz, and with SPEED at 0 at up to 40 MHz, because an economy-mode write holds its word line for up to 13 ns at the slow corner. Change the supply only while CEN is high. Slow the clock to 40 MHz and set SPEED to 0 before the supply falls below 1.08 V, and raise SPEED again only once the supply is back above 1.08 V.
 
 ## Getting started
 

@@ -48,7 +48,7 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 
 **Read access had too little margin for the drawn column.** With the 0.1 ns step cap the read at ss, 1.08 V, 85 C took 4.63 ns, and 1.96 ns of it passed before RWL_EN rose. PRE_B fell 0.83 ns after CLK, behind the clock buffer and the arm flop's clock-to-output, and the window then stayed open 0.87 ns although a bitline restores from 0 V to 90 % of the supply in 0.25 ns there. A low-transparent latch now holds the access request through the clock's high phase, so the window gate takes the CLK pin itself and PRE_B falls at 0.45 ns. One `dlygate4sd2_1` in place of two `dlygate4sd3_1` closes the window after 0.43 ns, and the read delay cell is a `dlygate4sd1_1`. RWL_EN rises at 1.17 ns and the read takes 3.81 and 3.87 ns (a 0 and a 1) on the read-path slice, 0.77 ns less. The window is at least 1.6 times the 90 % restore time at ss and ff in both modes (run records, Read access recovery).
 
-**A clock stopped high after a write held the write open.** The write window lasted as long as CLK was high, so a clock stopped high after a write left WWL, the cut and the write drivers on, and the macro drew 1.11 uA at ff, 85 C, 1.05 V. A write-arm flop now opens the window and a chain of delay cells closes it by clearing the flop, so the clock's high time only re-arms the write. The chain is long enough at ff for the word-line window that the write margin is taken with (2.5 ns at 1.08 V, 8 ns at 0.95 V), so it is longer at ss, and SPEED_L picks the economy tap. An AND gate after every second or third delay cell lets the chain empty within four steps once the window closes, because a chain that emptied cell by cell was still high when the next write opened at ss and would have ended it at once.
+**A clock stopped high after a write held the write open.** The write window lasted as long as CLK was high, so a clock stopped high after a write left WWL, the cut and the write drivers on, and the macro drew 1.11 uA at ff, 85 C, 1.05 V. A write-arm flop now opens the window and a chain of delay cells closes it by clearing the flop, so the clock's high time only re-arms the write. The chain is long enough at ff for the word-line window that the write margin is taken with at the same supply (2.5 ns at 1.08 V, 8 ns at 0.95 V), so it is longer at ss, and SPEED_L picks the economy tap. An AND gate after every second or third delay cell lets the chain empty within four steps once the window closes, because a chain that emptied cell by cell was still high when the next write opened at ss and would have ended it at once.
 
 ## Whole-macro simulation
 
