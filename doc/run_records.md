@@ -192,7 +192,7 @@ The same slice at the other ends of the ranges, after the change, with the prech
 
 The word-line window at ff is at least the pulse that the write-margin bench applies at the same supply (2.5 ns at 1.08 V, 8 ns at 0.95 V), so that bench does not credit the cell with more time than the sequencer gives. At the top of each supply range the window is shorter (2.08 ns at ff, 1.32 V, 0 C and 6.44 ns at ff, 1.05 V, 0 C, from the second design review's runs), so the write margin was also taken there with a shorter pulse: 366.1 mV with 1.9 ns at ff, 1.32 V, 0 C, and 248.6 mV with 6 ns at ff, 1.05 V, 0 C, each the mean minus 3 sigma of 30 samples (`signoff sim signoff/potbuf.toml write_margin --corner fast --at vdd=... --at temp=0 --at window=... --samples 30`). Every read and write in these runs returned its data.
 
-After the second review the arm flops take the latched request and are cleared by RST_N, and the sense enable takes the write arm. The slice was run again at ss, 1.08 V, 85 C (fast mode), ss, 0.95 V, 0 C and ff, 1.05 V, 85 C (economy mode) on the extracted column. The read times were unchanged to the printed digit (4.09 and 4.20 ns, 7.93 and 8.03 ns, 3.30 and 3.37 ns), every access returned its data, and SEN_B stayed on from the start of each write to 0.4 to 0.7 ns after WE fell.
+After the second review the arm flops take the latched request and are cleared by RST_N, and the sense enable takes the write arm. The slice was run again at ss, 1.08 V, 85 C (fast mode), ss, 0.95 V, 0 C and ff, 1.05 V, 85 C (economy mode) on the extracted column. The read times were unchanged to the printed digit (4.09 and 4.20 ns, 7.93 and 8.03 ns, 3.30 and 3.37 ns), every access returned its data, and SEN_B stayed on from the start of each write to 0.3 to 0.7 ns after WE fell.
 
 ## Other records
 
