@@ -65,8 +65,24 @@ class Run:
     def rise(self, index):
         return (index + 1) * self.mode.period_ns
 
+    def high(self, index):
+        return self.high_ns
+
     def end_ns(self):
         return self.rise(len(self.cycles)) + self.tail_ns
+
+
+@dataclass
+class HeldRun(Run):
+    """A run whose clock stays high for hold_ns more in cycle held."""
+    held: int = -1
+    hold_ns: float = 0.0
+
+    def rise(self, index):
+        return super().rise(index) + (self.hold_ns if index > self.held else 0.0)
+
+    def high(self, index):
+        return self.high_ns + (self.hold_ns if index == self.held else 0.0)
 
 
 def reset_cycles():
@@ -142,7 +158,7 @@ def stimulus(run):
         waves.set("CLK", rise, 1)
         last = index == len(run.cycles) - 1
         if not (last and run.clock_stops_high):
-            waves.set("CLK", rise + run.high_ns, 0)
+            waves.set("CLK", rise + run.high(index), 0)
         if index == last_reset:
             # release reset while the clock is low
             waves.set("RST_N", rise + run.high_ns + low_ns / 2, 1)
@@ -365,6 +381,48 @@ def standby_deck():
     return lines
 
 
+def write_high_deck():
+    # fast-mode write at the standby supply, then the clock stopped high
+    hold_ns = 20000.0
+    window_ns = 5000.0
+    word = 3
+    data = CHECKERBOARD[word]
+    cycles = reset_cycles() + [Cycle("write", word, data), Cycle("read", word)]
+    written = len(cycles) - 2
+    run = HeldRun(FAST, FAST.period_ns / 2, cycles, held=written, hold_ns=hold_ns)
+    held_until = run.rise(written) + run.high(written)
+
+    # every other cell holds 0, the leakier value
+    initial = ["* Cells start at 0 by initial condition.",
+               wrap(".ic " + " ".join(cell_conditions(lambda column, row: ("0", "{supply}")))),
+               ""]
+
+    # The hold runs at a 500 ns step. Through the reset, the write and the read, a source
+    # with a corner every two MAX_STEP_NS keeps the step under the macro decks' cap, because
+    # ngspice starts at a tenth of the gap after each corner and at most doubles from there.
+    pace_ns = 2 * MAX_STEP_NS
+    accesses = [(0.0, run.rise(written) + 20.0), (held_until - 1.0, run.end_ns())]
+    corners = []
+    for start, stop in accesses:
+        count = int(round((stop - start) / pace_ns))
+        corners += [(start + step * pace_ns, step % 2) for step in range(count + 1)]
+    initial += ["* step pacing through the accesses",
+                wrap("Vpace pace 0 PWL(" + " ".join(f"{ns(time)}n {level}m" for time, level in corners) + ")"),
+                "Rpace pace 0 1meg",
+                ""]
+    lines = header("supply current with the clock stopped high after a write", run,
+                   ["i(Vvdd)"] + save_outputs(), initial)
+    lines += [f"tran 10p {ns(run.end_ns())}n 0 500n", "rusage totcputime"]
+
+    # mean supply current over the end of the hold, then the word read back
+    lines.append(f"meas tran idd avg i(Vvdd) from={ns(held_until - window_ns)}n to={ns(held_until - 1)}n")
+    lines.append("let idd_ua = -idd * 1e6")
+    lines.append('echo "idd_ua = $&idd_ua"')
+    lines += bit_checks(run)
+    lines += [".endc", ".end"]
+    return lines
+
+
 def energy_deck():
     word = 5
     reads = 4
@@ -397,6 +455,7 @@ def main():
         "access_fast": access_deck("read access, fast mode", FAST, 4.0),
         "access_eco": access_deck("read access, economy mode", ECONOMY, 10.0),
         "standby": standby_deck(),
+        "standby_write_high": write_high_deck(),
         "energy": energy_deck(),
     }
     for name, lines in decks.items():
