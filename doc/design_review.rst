@@ -139,9 +139,10 @@ stands in ``signoff/pending``.
        write. The word-line window is at least the write margin's pulse
        (2.5 ns at 1.08 V, 8 ns at 0.95 V) at the fast corner, and the flow
        times it with a check of its own.
-     - ``standby`` bench, case ``write_high_idd`` (standby current and data
-       with the clock stopped high after a write); ``seq_flow`` write check;
-       windows in ``doc/run_records.md`` (Read access recovery).
+     - ``standby_write_high`` bench, rows ``write_high_idd`` (0.697 uA at
+       the fast corner, 85 C, 1.05 V) and ``write_high_data``;
+       ``seq_flow`` write check; windows in ``doc/run_records.md`` (Read
+       access recovery).
    * - Second review, of the precharge and self-timed write change: with
        SPEED at 0 and the clock still at 100 MHz, the next clock edge finds
        an economy write still open and loads the next address and data

@@ -90,6 +90,15 @@ Cuts proposed here and not made, each of which keeps every row's corners, sample
 
 The 0.1 ns step costs 1.7 % more CPU in fast mode and about 18 % more in economy mode (seeds 0 to 3 side by side: 258 s against 220 s a variant), because the extra points fall where the circuit is quiet and converge in few iterations. The macro decks took the 0.1 ns step on this table, and runs 6 and 7 are the two whole runs with it, in which every macro run reached its end.
 
+## Clock stopped high after a write
+
+`standby_write_high` resets the macro with every cell at 0, writes a checkerboard word in fast mode at 1.05 V, holds the clock high for 20 us, measures the mean VDD current over the last 5 us of the hold, then lets the clock fall and reads the word back. The review of the first cut measured 1.11 uA in the same state, with the write window still open.
+
+| Run | VDD current | Bits read back wrong | CPU |
+|---|---|---|---|
+| `signoff sim signoff/potbuf.toml standby_write_high --corner fast --at vdd=1.05 --samples 0 -j 1`, 30 us hold, step paced every 0.1 ns through the accesses | 0.697 uA | 0 | about 6.5 min (wall time of the command on the shared machine) |
+| the same with a 20 us hold and the step paced every 0.2 ns | 0.697 uA | 0 | 214 s |
+
 ## Sequencer flow
 
 `make seq-flow` times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate, and the table gives the worse corner of each figure. Both runs below are on the RTL of commit 91a3c3c (precharge window opened by the CLK pin, self-timed write) in the work tree. The first held the fast corner to the widths defined at ss, 1.08 V. The second gives the fast corner widths of its own from transistor runs at 1.32 V, listed after the table.
