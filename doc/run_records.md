@@ -141,6 +141,24 @@ Each block's shortest bench was run once at the crossings of the specified range
 
 Every strobe-margin run read its 0 correctly. The drawn column's configuration has only the typical, slow and fast corners, so it was run at the slow and fast crossings alone.
 
+### Crossings after the sequencer change
+
+The read-path slice of Read access recovery, on the extracted column and the sequencer after the second design review, was run once at each process crossing that the ranges allow, at the lowest supply of each mode (1.08 V fast, 0.95 V economy). Every read and write returned its data. The window and the restore (from 0 V to 90 % of the supply) are measured from PRE_B's fall, the other times from CLK, and the strobe lead is STROBE after the bitline of the read of zeros reached half the supply.
+
+| Corner | Mode | Window | Restore | Read of 0 and of 1 | Word-line window | WE falls | Strobe lead |
+|---|---|---|---|---|---|---|---|
+| ss, 0 C | fast | 0.42 ns | 0.25 ns | 4.12 and 4.20 ns | 4.24 ns | 8.22 ns | 1.06 ns |
+| sf, 0 C | fast | 0.33 ns | 0.21 ns | 3.35 and 3.41 ns | 3.53 ns | 6.81 ns | 0.82 ns |
+| sf, 85 C | fast | 0.33 ns | 0.22 ns | 3.33 and 3.41 ns | 3.80 ns | 7.29 ns | 0.75 ns |
+| fs, 0 C | fast | 0.35 ns | 0.22 ns | 3.11 and 3.17 ns | 3.46 ns | 6.78 ns | 0.75 ns |
+| fs, 85 C | fast | 0.37 ns | 0.24 ns | 3.14 and 3.22 ns | 3.78 ns | 7.31 ns | 0.71 ns |
+| sf, 0 C | economy | 0.43 ns | 0.30 ns | 6.42 and 6.50 ns | 10.14 ns | 14.61 ns | 2.78 ns |
+| sf, 85 C | economy | 0.43 ns | 0.30 ns | 5.98 and 6.08 ns | 10.63 ns | 15.19 ns | 2.46 ns |
+| fs, 0 C | economy | 0.49 ns | 0.30 ns | 5.18 and 5.27 ns | 9.94 ns | 14.46 ns | 1.86 ns |
+| fs, 85 C | economy | 0.48 ns | 0.31 ns | 5.00 and 5.10 ns | 10.54 ns | 15.17 ns | 1.76 ns |
+
+The narrowest margin of the window over the restore is at sf in economy mode (1.4 times).
+
 ## Extracted column
 
 The macro configuration lists the drawn column as a cell with its layout, so every macro bench, `column_fast`, `column_eco` and `model` simulate the netlist that Magic extracts from `build/column/column.gds`. You can write that netlist with `signoff extract signoff/potbuf.toml column` (to `build/extracted/column.spice`), and the run folders' `cells.spice` holds the same subcircuit. The wiring below is the sum of its capacitors on each net.
