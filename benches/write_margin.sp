@@ -40,8 +40,9 @@ xcell bl wwl wwlb rwl vdd 0 bitcell
 
 .control
 set num_threads=1
-set steps = 10
-set trials = 12
+* Stop the search once the bracket is 5 mV wide. The margin comes from the lowest level
+* that wrote, so a wider bracket can only lower it.
+set resolution = 0.005
 set log = write_trials.log
 
 * read the supply and pick the run length from the mode
@@ -60,7 +61,7 @@ end
 let finish = $stop - 1p
 set finish = "$&finish"
 echo "supply $supply" > $log
-echo "write margin search at $supply V, $steps bisection steps"
+echo "write margin search at $supply V to $resolution V"
 
 foreach value 0 1
   alterparam value = $value
@@ -68,8 +69,8 @@ foreach value 0 1
   set high = $top
   set index = 0
 
-  * probe both bounds, then bisect between them
-  repeat $trials
+  * probe both bounds, then bisect until the bracket is within the resolution
+  while ($index lt 2) or ($high - $low gt $resolution)
     if $index = 0
       set probe = $low
     else

@@ -63,7 +63,9 @@ class Run:
     memory: dict = field(default_factory=dict)
 
     def rise(self, index):
-        return (index + 1) * self.mode.period_ns
+        # The operating point starts every node settled, so the first edge comes half a
+        # period in. A longer lead only costs time points.
+        return (index + 0.5) * self.mode.period_ns
 
     def high(self, index):
         return self.high_ns
@@ -86,7 +88,12 @@ class HeldRun(Run):
 
 
 def reset_cycles():
-    return [Cycle("reset"), Cycle("reset")]
+    """One clocked cycle with RST_N low.
+
+    The staged reset holds every phase output idle from the operating point on, and the
+    one clock edge clears the registers that have no reset pin of their own.
+    """
+    return [Cycle("reset")]
 
 
 def pattern(words, data_of):
@@ -286,7 +293,7 @@ def bit_checks(run):
 
 
 def save_outputs():
-    return ["v(CLK)"] + [f"v(Q{b})" for b in range(BITS)]
+    return [f"v(Q{b})" for b in range(BITS)]
 
 
 def pattern_deck(title, run):
@@ -304,10 +311,13 @@ def access_deck(title, mode, high_ns):
         Cycle("write", word, 0xFFFF), Cycle("read", word),
     ]
     run = Run(mode, high_ns, cycles)
-    lines = header(title, run, save_outputs())
+    lines = header(title, run, ["v(CLK)"] + save_outputs())
     lines += transient(run) + bit_checks(run)
+
+    # time the reads that change Q, since the first leaves it at its power-up level
+    reads = [index for index, cycle in enumerate(cycles) if cycle.kind == "read"]
     lines.append("let worst = 0")
-    for index, edge in ((5, "fall"), (7, "rise")):
+    for index, edge in ((reads[1], "fall"), (reads[2], "rise")):
         rise = run.rise(index)
         lines.append(f"meas tran clock{index} when v(CLK)=supply/2 rise=1 td={ns(rise - 0.5)}n")
         for b in range(BITS):
@@ -323,7 +333,9 @@ def access_deck(title, mode, high_ns):
 def standby_deck():
     # economy mode, since standby holds data at the economy supply
     mode = Mode("economy", 0, 25.0, "vdd")
-    settle_ns = 60000.0
+    # At the fast corner and 85 C every pattern's supply current was within 0.01 % of its
+    # final value 25 us after the bitlines were left floating.
+    settle_ns = 30000.0
     window_ns = 5000.0
     hold_ns = 5000.0
     word = 3
@@ -347,7 +359,7 @@ def standby_deck():
                ".param fill=0 checker=0",
                wrap(".ic " + " ".join(cell_conditions(pattern_level))),
                ""]
-    lines = header("standby", run, ["v(CLK)", "i(Vvdd)", "i(Vvddl)"] + [f"v(Q{b})" for b in range(BITS)], initial)
+    lines = header("standby", run, ["i(Vvdd)", "i(Vvddl)"] + save_outputs(), initial)
     lines.append("set held_errors = 0")
 
     for name, values, data in patterns:
@@ -426,13 +438,14 @@ def write_high_deck():
 def energy_deck():
     word = 5
     reads = 4
-    cycles = reset_cycles() + [Cycle("write", word, 0x0000), Cycle("idle")] + [Cycle("read", word)] * reads + [Cycle("idle")]
+    cycles = reset_cycles() + [Cycle("write", word, 0x0000), Cycle("idle")] + [Cycle("read", word)] * reads
     run = Run(FAST, FAST.period_ns / 2, cycles)
-    lines = header("read energy", run, ["v(CLK)", "i(Vvdd)"] + [f"v(Q{b})" for b in range(BITS)])
+    lines = header("read energy", run, ["i(Vvdd)"] + save_outputs())
     lines += transient(run) + bit_checks(run)
-    start = run.rise(4)
-    stop = run.rise(4 + reads)
-    lines.append(f"meas tran charge integ i(Vvdd) from={ns(start)}n to={ns(stop)}n")
+
+    # supply charge over the read cycles, which end the run
+    start = run.rise(len(cycles) - reads)
+    lines.append(f"meas tran charge integ i(Vvdd) from={ns(start)}n to={ns(run.end_ns())}n")
     lines.append(f"let energy_pj = -charge * supply / {reads} * 1e12")
     lines.append('echo "read_pj = $&energy_pj"')
     lines += [".endc", ".end"]

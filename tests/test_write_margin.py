@@ -39,6 +39,19 @@ def test_zero_is_the_harder_value():
     assert min(margins.values()) == pytest.approx(0.3640625, abs=1e-9)
 
 
+def test_shorter_search_never_raises_the_margin():
+    # Each bisection step keeps the lowest level that wrote, so stopping early can only lower the margin.
+    supply, trials = read_case("trials_one_trips.log")
+    full = write_margin.write_margins(supply, trials)
+    for value in write_margin.VALUES:
+        own = [trial for trial in trials if trial[0] == value]
+        others = [trial for trial in trials if trial[0] != value]
+        for length in range(3, len(own) + 1):
+            margins = write_margin.write_margins(supply, own[:length] + others)
+            print(f"value {value}, first {length} trials: {margins[value] * 1e3:.2f} mV of {full[value] * 1e3:.2f} mV")
+            assert margins[value] <= full[value] + 1e-12
+
+
 def test_margin_is_supply_less_level():
     # A level 50 mV under the supply that writes gives +50 mV, not -50 mV.
     text = "supply 1.2\ntrial 0 0 0\ntrial 0 1.15 1\ntrial 1 0 0\ntrial 1 1.15 1\n"

@@ -56,7 +56,7 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 
 **A tight relative tolerance doubled the time points.** With `reltol=1e-4` a 40 ns slice of the pattern bench took 809 points against 398 at the default, for the same waveforms. The configuration keeps `method=gear` and the default tolerance, and the macro decks set a maximum step of 0.25 ns in fast mode and 0.5 ns in economy mode.
 
-**The first standby bench did not finish in 30 minutes.** Writing 48 words through the interface in economy mode, then settling, took more time points than a CI run allows, and a floating bitline takes tens of microseconds to settle. The bench now sets the cells by initial condition, one data pattern a run within one deck, settles for 60 us with a 0.5 us maximum step and averages the last 5 us. Writing is covered by the pattern benches. It took 8.5 minutes at the fast corner.
+**The first standby bench did not finish in 30 minutes.** Writing 48 words through the interface in economy mode, then settling, took more time points than a CI run allows, and a floating bitline takes tens of microseconds to settle. The bench now sets the cells by initial condition, one data pattern a run within one deck, settles for 60 us with a 0.5 us maximum step and averages the last 5 us. Writing is covered by the pattern benches. It took 8.5 minutes at the fast corner. The settling time was later cut to 30 us, because a run at the fast corner and 85 C showed every pattern's current within 0.01 % of its final value after 25 us (run records, The CI budget).
 
 **The pattern bench stopped at the fast corner with a time step too small.** At ff, 85 C, 1.32 V the run stopped at 81.7 ns on an internal node of the clock's input buffer. A 1 Tohm shunt from every node to ground (`rshunt=1e12`) lets it pass, and a tighter relative tolerance was not needed. The shunts draw about 1 pA a node at 1 V, a few nA in all by estimate, which is small against the standby figure.
 

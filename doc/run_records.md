@@ -72,9 +72,68 @@ The whole-macro transient `sim_fast` at typ made 3458 accepted time points in it
 
 ## The CI budget
 
-Run 7 cost 226.6 CPU minutes against a budget of 200, 13 % over, and took 36 minutes of wall time on 8 cores. On a 2-core machine the same run would take about 115 minutes, close to the 120-minute limit of a CI run. The macro benches take 182 of the 226 minutes. Against run 5 the run gained the model bench (12 minutes), the sequencer's flow and reset test (1.5), `sim_fast` running to its end (36 against 11 to its stop), and about 10 minutes of economy-mode pattern runs from the 0.1 ns step cap. It lost 10 minutes of column strobe runs (10 samples in place of 30) and 10 minutes of planted-fault runs (the cut-on-WWL fault now reruns a nominal row).
+Run 7 cost 226.6 CPU minutes against a budget of 200, 13 % over, and took 36 minutes of wall time on 8 cores. On a 2-core machine the same run would take about 115 minutes, close to the 120-minute limit of a CI run. The macro benches take 182 of the 226 minutes. Against run 5 the run gained the model bench (12 minutes), the sequencer's flow and reset test (1.5), `sim_fast` running to its end (36 against 11 to its stop), and about 10 minutes of economy-mode pattern runs from the 0.1 ns step cap. It lost 10 minutes of column strobe runs (10 samples in place of 30) and 10 minutes of planted-fault runs (the cut-on-WWL fault now reruns a nominal row). `sim_fast`, the longest single run at 36 minutes, sets the wall time on 8 cores.
 
-Cuts proposed here and not made, each of which keeps every row's corners, samples and words: one reset cycle in place of two at the start of each macro deck (about 9 minutes), a bisection of the write margin that stops at 5 mV in place of 1.4 mV (about 4 minutes), and a model bench whose sequencer block deck serves both modes (about 3 minutes). `sim_fast`, the longest single run at 36 minutes, sets the wall time on 8 cores.
+### Cuts made after run 8
+
+The benches were shortened in six places. No row lost a corner, a sample, a word or a check, no limit or gate changed, and the step control is as before.
+
+| Change | Benches | Why no row needs what was cut |
+|---|---|---|
+| One clocked reset cycle in place of two | every macro deck | RST_N is low from the operating point on, so the staged reset holds every phase output idle, and one clock edge clears the registers that have no reset pin (A_L, D_L, SPEED_L and the write request) |
+| First clock edge half a period into the run in place of one period | every macro deck | the operating point starts every node settled, so the lead held nothing but time points |
+| Write-margin search stopped once its bracket is 5 mV wide, in place of 10 bisection steps | write_margin | the margin is still the supply less the lowest level that wrote, so a shorter search can only lower it |
+| No idle cycle after the last read | energy | the charge integral ends with the last read's cycle |
+| 30 us of floating bitlines before the current is averaged, in place of 60 us | standby | every pattern's supply current was within 0.01 % of its final value 25 us after the bitlines were left floating |
+| v(CLK) no longer saved where nothing measures it | pattern, standby and energy decks | no figure reads it |
+
+The search now takes 9 bisection steps at 1.08 V (a 2.7 mV bracket) and 8 at 0.95 V (4.9 mV), where it took 10 (1.35 and 1.22 mV). The power-up state of the cells and sense latches is unchanged.
+
+The single reset cycle was checked on the whole macro with every clock-cleared register forced the wrong way. Two runs of the opening of `pattern_fast` and `pattern_eco`, made with ngspice by hand on the kit's corner sections as signoff writes them, started the 22 registers that are cleared on the clock at 1 by initial condition, at typ in fast mode and at slow in economy mode (0.95 V). Each of these registers still read 1 just before the reset edge and read 0 just before the first access, and the access and read arms, the DONE and strobe flops, every phase output (PRE_B, RPRE_B, RWL_EN, WWL_EN, CUT_EN, WE, STROBE, SEN_B), DONE and all 48 word lines were within 0.011 mV of their idle levels.
+
+The standby settling time was judged from a run of the standby deck at the fast corner and 1.05 V that wrote out the supply current. Averaged over 5 us, the current with all zeros and with the checkerboard was within 0.005 % of its final value from 10 us on, and with all ones within 0.06 % from 15 us and 0.01 % from 25 us.
+
+### Measured runs
+
+Each pair below was run side by side on the decks of commit e8de1bf (before) and on the changed decks (after), with `signoff sim signoff/potbuf.toml BENCH --corner C -j 1` (`--samples 0` for the macro benches) on the schematic netlists, one ngspice thread a run. The machine's 8 cores carried other work at the same time. CPU time is user plus system from the shell's `time`. Repeats of one whole pattern run differed by up to 7 %, more than the cut, so the reset and lead were measured on the opening of each pattern deck alone (the operating point and the transient up to the first access edge, run with ngspice by hand on the run folders' decks).
+
+| Bench and corner | Before | After | Figures before and after |
+|---|---|---|---|
+| `pattern_fast` opening, typ | 112.1 s, 401 points to 30 ns | 94.7 s, 214 points to 15 ns | |
+| `pattern_eco` opening, typ | 125.8 s, 823 points to 75 ns | 96.5 s, 422 points to 37.5 ns | |
+| `pattern_fast`, typ | 711.6 s, 3,746 points | 706.4 s, 3,559 points | bit_errors 0 and 0 |
+| `pattern_eco`, typ | 793.2 s, 6,089 points | 784.7 s, 5,688 points (not side by side) | bit_errors 0 and 0 |
+| `energy`, typ | 323.1 s | 279.8 s | read_pj 1.50603 and 1.50603 |
+| `standby`, fast, 1.05 V | 432.2 s | 394.0 s | idd_ua 0.663776 and 0.663776, clock_high_errors 0 and 0 |
+| `write_margin`, slow, 61 runs (30 samples at 1.08 V, 30 at 0.95 V, one nominal) | 344.4 s | 308.7 s | see below |
+| `access_fast`, slow, 0 and 85 C | not timed | not timed | t_access_ns 4.5231 and 4.6271 ns (run 7, and again at 85 C), then 4.5231 and 4.6308 ns |
+
+The fast-mode read access at the slow corner and 85 C moved from 4.6271 to 4.6308 ns. The read of 0 gave 4.5817 ns in every run, and the read of 1 gave 4.6265 ns with only the single reset cycle and 4.6308 ns once the first edge also came earlier. The macro sees the same inputs from its first clock edge on in all three, so the 4 ps comes from where the time points fall across the sense and replica edges, whose nodes the step control does not see well (design notes, Whole-macro simulation).
+
+The write margin moved down, as a shorter search must. Per sample it fell by 0.54 mV on average at 1.08 V and by 1.79 mV at 0.95 V, by 3.67 mV at most, and no sample rose. The mean minus 3 sigma at the slow corner went from 77.387 to 76.940 mV at 1.08 V and from 49.889 to 47.657 mV at 0.95 V (stretch), and the nominal margin stayed at 133.95 mV. The standby current with all ones moved from 0.576843 to 0.576825 uA, and the worst of the three patterns did not move. Four write-margin runs repeated three times each, one at a time, gave a CPU ratio of 0.86 after to before.
+
+### Estimate of the next whole run
+
+The estimate is built from the run 7 table above and was not measured: no whole CI run was made on the changed benches. Each macro run of a fast-mode deck is taken 17.4 s shorter and each economy-mode run 29.3 s shorter (the openings above, at typ), and `standby`, `energy` and `write_margin` are scaled by their measured ratios.
+
+| Bench | Run 7 (minutes) | Estimate (minutes) |
+|---|---|---|
+| sim_fast | 36.2 | 35.9 |
+| pattern_fast | 49.8 | 48.4 |
+| pattern_eco | 62.5 | 60.1 |
+| access_fast | 9.1 | 8.5 |
+| access_eco | 12.8 | 11.8 |
+| standby | 6.8 | 6.2 |
+| energy | 4.7 | 4.1 |
+| write_margin | 23.1 | 20.7 |
+| hold_snm, column benches, model, sequencer benches and planted faults | 21.0 | 21.0 |
+| Whole run, with set-up, tests and the column's configuration | 226.6 | about 217 |
+
+The cuts bring the run to about 217 CPU minutes, still 8 % over the budget of 200, before the extracted column goes into the macro. Most of the time that is left is simulated time that the rows need and that the 0.1 ns step cap makes cost at least ten points a nanosecond.
+
+The model bench was left as it is. Its sequencer deck cannot serve both modes, because each mode's sequencer timing is taken at its own supply (at typ, CLK to RWL_EN is 1.276 ns at 1.2 V and 1.845 ns at 1.0 V), and both sequencer decks together take 70 s of its 196 s at typ.
+
+The operating point is the largest fixed cost left. Every whole-macro run starts with 50 to 70 s of dynamic gmin stepping (measured at fast and typ on the `pattern_fast` deck stopped at 0.1 ns), 19 operating points in a whole run. `.option noopiter` gave the same point in the same time, and `gminsteps=10` failed over to source stepping and took 85 s. With a `.nodeset` of every node from that same point, Newton converged directly in 11.6 s to within 0.72 mV of it, while a `.nodeset` of the block nets alone converged in 33 s to another valid state of the unreset registers. A nodeset for every corner would save roughly 15 minutes a run. It is not made, because every macro run would then start from another numerical path, which needs its own stop-rate and whole-run check.
 
 ## Stop rate
 
