@@ -50,6 +50,10 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 
 **A clock stopped high after a write held the write open.** The write window lasted as long as CLK was high, so a clock stopped high after a write left WWL, the cut and the write drivers on, and the macro drew 1.11 uA at ff, 85 C, 1.05 V. A write-arm flop now opens the window and a chain of delay cells closes it by clearing the flop, so the clock's high time only re-arms the write. The chain is long enough at ff for the word-line window that the write margin is taken with at the same supply (2.5 ns at 1.08 V, 8 ns at 0.95 V), so it is longer at ss, and SPEED_L picks the economy tap. An AND gate after every second or third delay cell lets the chain empty within four steps once the window closes, because a chain that emptied cell by cell was still high when the next write opened at ss and would have ended it at once.
 
+**A second review of that change found four more faults.** With SPEED at 0 and the clock still at 100 MHz, the next edge found an economy write open and loaded the next address under it, so economy mode is held to 40 MHz in the pin notes. The precharge latch and the arm flops sampled CEN apart, so a late CEN could arm a read behind a runt precharge (0.19 ns wide at ss, 1.08 V, 85 C with CEN 0.235 ns before CLK), and the arm flops now take the latched request. The arms were cleared through the first reset delay, 1.15 ns at ss, 0.95 V, 0 C, which lost a write released 1.0 ns after RST_N, and they are now cleared by RST_N itself. SEN_B switched off for 0.66 ns inside every write, because the sense enable waited for the write window, and it now takes the write arm.
+
+**The flow's placement repair stopped on RST_N.** Once the arm flops and the latch took RST_N directly, its fanout grew past what the repair accepts, and the repair stopped with RSZ-3006 because some loads are kept delay cells. The registers' synchronous clear now takes RST_N through a kept `buf_2`, so RST_N itself carries only seven loads.
+
 ## Whole-macro simulation
 
 **The operating point takes a minute.** Newton iteration fails on the whole macro and ngspice falls back to gmin stepping, which took 67 s at typ. Starting from zero supplies and ramping them instead stopped with a time step too small at 0.78 ns, so the decks keep the operating point.
