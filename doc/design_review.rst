@@ -201,12 +201,18 @@ stands in ``signoff/pending``.
    * - The whole CI grows past its CPU budget, and a later machine may have
        only 2 cores.
      - moderate
-     - The cut-on-WWL fault now reruns the short hold SNM row in place of
-       the write margin, and the project's column rows take 10 samples in
-       place of 30. The CPU of every bench and the core count are recorded.
-       The run still costs 226.6 CPU minutes, 13 % over the 200-minute
-       budget, and the cuts that would close the gap are proposed there.
-     - ``doc/run_records.md`` (The CI budget, run 7).
+     - The cut-on-WWL fault reruns a nominal row, the project's column rows
+       take 10 samples, every macro deck has one reset cycle and starts half
+       a period earlier, the write-margin search stops at a 5 mV bracket,
+       and the standby and energy decks lost idle time they did not measure.
+       The budget is still missed: run 9, with the extracted column, the
+       self-timed write's standby deck and the replica-tap fault, took 257.8
+       CPU minutes against 200 (46 minutes on 8 cores, about 129 on 2). The
+       largest fixed cost left, the operating point of every macro run, and
+       the economy decks' idle stretches at the 0.1 ns step are named there
+       as the next cuts; each changes the numerical path and needs its own
+       stop-rate and whole-run check.
+     - ``doc/run_records.md`` (The CI budget; CPU time of run 9). Not met.
    * - The model's access check cannot see the bitline, because the read
        access runs through the replica.
      - serious

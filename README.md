@@ -34,34 +34,36 @@ The bitlines float while the macro is idle, so a cell leaks only into its own bi
 
 ## Results
 
-The table is the spec table of the CI run on commit 67ff06b (`bash .ci/run` on a clean clone, 36 minutes and 226.6 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 7), copied by hand from `build/signoff/potbuf/spec/table.md` of that run. Every macro figure comes from the schematic. The column is drawn and signed off in its own configuration (`signoff/column.toml`, SIGNOFF PASS in the same run, with `column_rw` reading 0 and 1 back at the typical, slow and fast corners on the extracted netlist), but in that run the macro still simulated the schematic column, so the rows that name an extracted column were met on the schematic only. The macro now simulates the extracted column, and the table has not been remade from a whole run since. The single runs made with it are in the run records (Extracted column). The model is compared with a transistor read path on the schematic column. The last eight rows are the project's own. The March C- bench is not built yet, and the routed sequencer misses the kit deck's density rules, which apply to a whole chip. Both stand in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.044 uA (see Model and sequencer).
+The table is the spec table of the CI run on commit 9151c0d (`bash .ci/run` on a clean clone with an empty HOME, 46 minutes and 257.8 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 9), copied from `build/signoff/potbuf/spec/table.md` of that run. Every macro bench, the column strobe benches and the model's transistor reference simulate the drawn column as Magic extracts it, with the sequencer netlist, the decoder, the replica and the leaf cells outside the column from their schematics, so the sign-off command labels those rows "met on the schematic". The two read access rows and the three model rows are therefore taken on the extracted column. The column's own configuration (`signoff/column.toml`) ended in SIGNOFF PASS in the same run, and the three planted faults of the macro configuration were caught. The last ten rows are the project's own. The March C- bench is not built yet, and the routed sequencer misses the kit deck's density rules, which apply to a whole chip. Both stand in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.055 uA (see Model and sequencer).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole macro, fast mode, checkerboard and inverse over every address, typical corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Whole macro writes and reads a pattern, fast mode, every corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Whole macro writes and reads a pattern, economy mode at vdd_eco, every corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Read access, clock edge to latched data, fast mode, slow corner, 1.08 V, extracted column | at most 5 | 4.6271 | ns | slow temp=85 | 4.5231 | 4.6271 | met on the schematic |
-| Read access, clock edge to latched data, economy mode, slow corner, 0.95 V, extracted column | at most 12 | 8.3433 | ns | slow temp=0 | 7.9742 | 8.3433 | met on the schematic |
+| Read access, clock edge to latched data, fast mode, slow corner, 1.08 V, extracted column | at most 5 | 4.2077 | ns | slow temp=0 | 4.1684 | 4.2077 | met on the schematic |
+| Read access, clock edge to latched data, economy mode, slow corner, 0.95 V, extracted column | at most 12 | 8.0079 | ns | slow temp=0 | 7.4799 | 8.0079 | met on the schematic |
 | Hold SNM at 0.95 V, mean minus 3 sigma, worst corner | at least 100 | 279.46 | mV | fast vdd=0.95, 3sigma of 30 samples | 279.46 | 433.44 | met on the schematic |
-| Write margin at 1.08 V, mean minus 3 sigma, worst corner | at least 60 | 77.387 | mV | slow vdd=1.08, 3sigma of 30 samples | 77.387 | 451.89 | met on the schematic |
-| Standby current of the macro without its sequencer, fast corner, 85 C, 1.05 V | at most 1 | 0.66378 | uA | fast vdd=1.05 | 0.66378 | 0.66378 | met on the schematic |
-| Read energy per word without the sequencer, typical corner, 1.2 V | at most 3 | 1.506 | pJ | typ | 1.506 | 1.506 | met on the schematic |
-| Economy-mode write margin at 0.95 V, mean minus 3 sigma, worst corner | at least 30 | 49.889 | mV | slow vdd=0.95, 3sigma of 30 samples | 49.889 | 437.22 | met on the schematic (stretch) |
-| Real-number model against the extracted column's read access time, worse of both modes | at most 15 | 2.1714 | % | fast | 0.1494 | 2.1714 | met on the schematic |
+| Write margin at 1.08 V, mean minus 3 sigma, worst corner | at least 60 | 76.94 | mV | slow vdd=1.08, 3sigma of 30 samples | 76.94 | 451.42 | met on the schematic |
+| Standby current of the macro without its sequencer, fast corner, 85 C, 1.05 V | at most 1 | 0.67151 | uA | fast vdd=1.05 | 0.67151 | 0.67151 | met on the schematic |
+| Read energy per word without the sequencer, typical corner, 1.2 V | at most 3 | 1.6945 | pJ | typ | 1.6945 | 1.6945 | met on the schematic |
+| Economy-mode write margin at 0.95 V, mean minus 3 sigma, worst corner | at least 30 | 47.657 | mV | slow vdd=0.95, 3sigma of 30 samples | 47.657 | 436.12 | met on the schematic (stretch) |
+| Real-number model against the extracted column's read access time, worse of both modes | at most 15 | 1.0878 | % | fast | 0.15 | 1.0878 | met on the schematic |
 | Sequencer RTL around the real-number model, March C- over every address in both modes | at most 0 |  |  |  |  |  | not measured |
 | Sequencer reset test in Icarus, outputs left unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer through the kit's OpenROAD flow, router violations | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer routed layout, violations of the kit's KLayout DRC deck | at most 0 | 7 |  | typ | 7 | 7 | missed |
-| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.0435 | ns | typ | 0.0435 | 0.0435 | met |
-| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.251 | ns | typ | 0.251 | 0.251 | met |
-| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, fast mode, mean minus 3 sigma | at least 0 | 0.43521 | ns | fast, 3sigma of 10 samples | 0.43521 | 1.3393 | met on the schematic |
-| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, economy mode at vdd_eco, mean minus 3 sigma | at least 0 | 1.1488 | ns | fast, 3sigma of 10 samples | 1.1488 | 4.0094 | met on the schematic |
+| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.141 | ns | typ | 0.141 | 0.141 | met |
+| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2248 | ns | typ | 0.2248 | 0.2248 | met |
+| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, fast mode, mean minus 3 sigma | at least 0 | 0.32738 | ns | fast, 3sigma of 10 samples | 0.32738 | 1.0963 | met on the schematic |
+| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, economy mode at vdd_eco, mean minus 3 sigma | at least 0 | 0.98996 | ns | fast, 3sigma of 10 samples | 0.98996 | 3.5888 | met on the schematic |
 | One column reads its 0 correctly in every mismatch sample, fast mode | at most 0 | 0 |  | typ sample 1 | 0 | 0 | met on the schematic |
 | One column reads its 0 correctly in every mismatch sample, economy mode at vdd_eco | at most 0 | 0 |  | typ sample 1 | 0 | 0 | met on the schematic |
 | Q bits lost 5 us after a read of zeros with the clock stopped high, fast corner, 1.05 V | at most 0 | 0 |  | fast vdd=1.05 | 0 | 0 | met on the schematic |
-| Real-number model against the column, word line to sense trip of a bitline reading 0, worse of both modes | at most 15 | 5.7161 | % | fast | 3.1892 | 5.7161 | met on the schematic |
-| Real-number model, STROBE after the sense trip for a cell 3 sigma slow in read current, worse of both modes | at least 0 | 0.4249 | ns | fast | 0.4249 | 0.743 | met on the schematic |
+| VDD current 20 us into a clock stopped high after a fast-mode write, cells at 0, fast corner, 1.05 V | at most 1 | 0.69689 | uA | fast vdd=1.05 | 0.69689 | 0.69689 | met on the schematic |
+| Bits of the written word read back wrong after the clock was stopped high for 20 us, fast corner, 1.05 V | at most 0 | 0 |  | fast vdd=1.05 | 0 | 0 | met on the schematic |
+| Real-number model against the column, word line to sense trip of a bitline reading 0, worse of both modes | at most 15 | 3.21 | % | sf | 1.819 | 3.21 | met on the schematic |
+| Real-number model, STROBE after the sense trip for a cell 3 sigma slow in read current, worse of both modes | at least 0 | 0.2296 | ns | fast | 0.2296 | 0.3379 | met on the schematic |
 | Write margin at 1.08 V with nominal devices, every corner | at least 60 | 133.95 | mV | slow vdd=1.08 | 133.95 | 392.69 | met on the schematic |
 
 ## Operation
@@ -121,7 +123,7 @@ The column slice (16 bit cells, precharge, write driver and sense stage) is draw
 
 `rtl/potbuf_model.sv` models the macro with real-valued timing: CLK to the read word line, the bitline falling at the cell's read current into its capacitance down to the sense trip point, the replica delay of each mode, and DONE to latched Q. A strobe that comes before the bitline has tripped its sense stage latches the precharged 1. Its parameters come from short block decks at the corner under test, and the `model` bench compares it with a transistor read path (sequencer, decoder, replica and one column).
 
-The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). Its library leakage, the sum over the synthesised cells from the kit's Liberty at fast_1p32V_m40C, the only fast-process view, is 0.044 uA (0.122 uA at slow_1p08V_125C). That is beside the standby figure in the results, which leaves the sequencer out.
+The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). Its library leakage, the sum over the synthesised cells from the kit's Liberty at fast_1p32V_m40C, the only fast-process view, is 0.055 uA (0.148 uA at slow_1p08V_125C). That is beside the standby figure in the results, which leaves the sequencer out.
 
 ## Layout of the sources
 

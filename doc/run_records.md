@@ -16,6 +16,7 @@ Times per run are taken from the run folders that `signoff run` leaves in `build
 | 6 | 46797d1 (`make signoff` in the work tree, not a clean clone) | 39.7 min | column SIGNOFF PASS, potbuf SIGNOFF FAIL | every macro run reached its end with the 0.1 ns step cap, and every row not pending was met; the cut-on-WWL fault, then aimed at the hold SNM row, was not counted as caught, because 10 of its 150 runs at the fast corner gave no value (the butterfly of a cell with no pull-down crosses once, which the SNM script refuses), so the fault went back to a write-margin row |
 | 7 | 67ff06b (`bash .ci/run` on a clean clone, empty HOME) | 36 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | every macro run reached its end again, with the same figures as run 6 to the printed digit; both planted faults of the potbuf configuration and the missing contact of the column's were caught; open only March C- (not built) and the routed sequencer's density markers; 226.6 CPU minutes by the shell's `times` (225.5 user, 1.1 system), on 8 cores |
 | 8 | b484540 (`bash .ci/run` on a clean clone, empty HOME) | 36 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | the same as run 7, figures equal to the printed digit; 222.4 CPU minutes by `times`, on 8 cores |
+| 9 | 9151c0d (`bash .ci/run` on a clean clone, empty HOME) | 46 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | the first whole run with the extracted column in the macro, the new precharge window, the self-timed write and its standby deck; every macro run reached its end, every row not pending was met, and the three planted faults (cut on WWL, SPEED_L reset, replica tap) were caught; open only March C- and the routed sequencer's density markers; read access 4.208 and 4.168 ns (fast mode, slow, 0 and 85 C) and 8.008 and 7.480 ns (economy); 257.8 CPU minutes by `times` (256.6 user, 1.2 system), on 8 cores |
 
 The causes and changes between the runs are in `doc/design_notes.md` (Sequencer and decoder; Whole-macro simulation).
 
@@ -43,6 +44,30 @@ Elapsed minutes of all runs of each bench in run 7, summed from its run folders,
 | Total of the potbuf configuration | | 226.1 |
 
 The drawn column's configuration took under half a minute.
+
+## CPU time of run 9
+
+Elapsed minutes of all runs of each bench in run 9, summed from its run folders as for run 7, with eight runs at a time on eight cores. The whole run took 257.8 CPU minutes by the shell's `times`.
+
+| Bench | Runs | Minutes | Run 7 |
+|---|---|---|---|
+| sim_fast | 1 | 40.3 | 36.2 |
+| pattern_fast | 5 | 58.0 | 49.8 |
+| pattern_eco | 5 | 70.1 | 62.5 |
+| access_fast | 2 | 9.3 | 9.1 |
+| access_eco | 2 | 12.2 | 12.8 |
+| standby | 1 | 5.9 | 6.8 |
+| standby_write_high | 1 | 3.4 | |
+| energy | 1 | 4.5 | 4.7 |
+| write_margin | 305 | 21.5 | 23.1 |
+| hold_snm | 150 | 0.7 | 1.2 |
+| column_fast, column_eco | 100 | 6.1 | 5.7 |
+| model | 5 | 14.5 | 12.1 |
+| seq_flow, seq_reset | 2 | 1.7 | 1.5 |
+| Total of the spec runs | | 248.2 | |
+| planted faults (wall time, up to eight runs at a time) | 3 | 5.7 | 0.5 |
+
+The replica-tap fault reruns `read_fast`, two whole-macro access runs of about 5 minutes each, so the faults took about 11 CPU minutes. Against the cuts of the next section, the whole-macro runs grew by 13 to 16 % with the extracted column (12,496 capacitors in the 16 columns) and the longer sequencer (about 100 more transistors).
 
 ## CPU time of each bench
 
@@ -80,7 +105,7 @@ The benches were shortened in six places. No row lost a corner, a sample, a word
 
 | Change | Benches | Why no row needs what was cut |
 |---|---|---|
-| One clocked reset cycle in place of two | every macro deck | RST_N is low from the operating point on, so the staged reset holds every phase output idle, and one clock edge clears the registers that have no reset pin (A_L, D_L, SPEED_L and the write request) |
+| One clocked reset cycle in place of two | every macro deck | RST_N is low from the operating point on, so the staged reset holds every phase output idle, and one clock edge clears the registers that have no reset pin (A_L, D_L and SPEED_L) |
 | First clock edge half a period into the run in place of one period | every macro deck | the operating point starts every node settled, so the lead held nothing but time points |
 | Write-margin search stopped once its bracket is 5 mV wide, in place of 10 bisection steps | write_margin | the margin is still the supply less the lowest level that wrote, so a shorter search can only lower it |
 | No idle cycle after the last read | energy | the charge integral ends with the last read's cycle |
@@ -129,7 +154,7 @@ The estimate is built from the run 7 table above and was not measured: no whole 
 | hold_snm, column benches, model, sequencer benches and planted faults | 21.0 | 21.0 |
 | Whole run, with set-up, tests and the column's configuration | 226.6 | about 217 |
 
-The cuts bring the run to about 217 CPU minutes, still 8 % over the budget of 200, before the extracted column goes into the macro. Most of the time that is left is simulated time that the rows need and that the 0.1 ns step cap makes cost at least ten points a nanosecond.
+The cuts bring the run to about 217 CPU minutes, still 8 % over the budget of 200, before the extracted column goes into the macro. Run 9, the first whole run with the extracted column, the self-timed write and its standby deck, and the replica-tap fault, took 257.8 CPU minutes, 29 % over the budget (CPU time of run 9, above). It took 46 minutes on this machine's 8 cores, and it would take about 129 minutes on 2 cores, past the 120-minute limit of a CI run. Most of the time that is left is simulated time that the rows need and that the 0.1 ns step cap makes cost at least ten points a nanosecond.
 
 The model bench was left as it is. Its sequencer deck cannot serve both modes, because each mode's sequencer timing is taken at its own supply (at typ, CLK to RWL_EN is 1.276 ns at 1.2 V and 1.845 ns at 1.0 V), and both sequencer decks together take 70 s of its 196 s at typ.
 
