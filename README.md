@@ -96,7 +96,7 @@ Run the whole macro in fast mode at the typical corner:
 
     bash scripts/setup.sh && make sim
 
-It writes the checkerboard and its inverse to all 16 words and reads them back, and prints the bit errors. It takes about 36 CPU minutes.
+It writes the checkerboard and its inverse to all 16 words and reads them back, and prints the bit errors. It takes about 40 CPU minutes (run 9).
 
 Run the tests (the measurement scripts' tests, then `signoff run` on every configuration in `signoff/`, then the list of open items):
 

@@ -86,6 +86,8 @@ After the fifth whole run, the `access_eco` deck at slow, 0 C that stops at 163 
 
 **The extracted word lines carry four times their estimate.** Each drawn column holds its three word lines in Metal3 across its whole 5.10 um width, with via stacks down to its cells' gates, and its extraction gives 1.89, 1.86 and 2.00 fF on RWL, WWL and WWLB (0.73 fF of RWL's is to the WWL of the same row). That is about 30 fF across 16 columns, against the 8 fF that the schematic macro carried for a whole row, so the macro keeps only a 0.5 fF stub from the row driver to the first column as an estimate. With the extracted column and the replica's load reset, the fast-mode read access at slow, 85 C went from 4.63 to 4.96 ns (`access_fast`, one run each). The model bench then failed twice at the slow corner. In economy mode RWL reached 99 % of the supply only 1.2 ns after its source edge, inside the window where the cell current is taken, and in fast mode the reference's read of 1 had not changed Q when its deck stopped, 1 ns after the clock fell. The current is now taken from 1.5 ns after the edge, and the reference runs 3 ns past the clock's high time.
 
+**What the extraction left as estimates.** The replica's own word line still carries a 3 fF estimate for a row of 16 cells, where a real row now carries about 30 fF of extracted wiring, so the replica's word line rises sooner than a real one and the strobe margin rows carry that difference (worst 0.327 ns at the fast corner in fast mode, run 9). The 12 fF phase-line and 8 fF data-line estimates of the macro also remain, and they overlap the wiring that each extracted column already holds on PRE_B, SEN_B, WE, STROBE and D (1.19 to 3.21 fF a column), which errs slow. The macro decks set the power-up state on the extracted netlist's flat names (`xcell0_q`), so `signoff sim --schematic` no longer runs them.
+
 ## Model and sequencer flow
 
 **The bitline capacitance from the charge into VSS was too small.** The part of the bitline's capacitance that returns through the VSS pin does not appear in that charge. The model's bitline capacitance is now the effective value that gives the column's word-line-to-trip time from its read current, 33.6 to 34.4 fF at every corner and mode.
