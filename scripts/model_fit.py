@@ -321,11 +321,11 @@ def spice_number(text):
     return float(match.group(1)) * scale
 
 
-def subcircuit_devices(netlist_text, name):
-    """Kit MOS devices of one subcircuit as (gate node, model, w, l, m), sizes in m."""
+def subcircuit_lines(netlist_text, name):
+    """Fields of every line of one subcircuit, with continuation lines joined."""
     joined = re.sub(r"\n\+", " ", netlist_text)
     inside = False
-    devices = []
+    lines = []
     for line in joined.splitlines():
         fields = line.split()
         if not fields:
@@ -336,41 +336,33 @@ def subcircuit_devices(netlist_text, name):
             continue
         if keyword.startswith(".ends"):
             if inside:
-                return devices
+                return lines
             continue
-        if inside and keyword.startswith("x") and len(fields) > 5 and fields[5] in OXIDE_F_PER_UM2:
+        if inside:
+            lines.append(fields)
+    raise FitError(f"no subcircuit {name} in the netlist")
+
+
+def subcircuit_devices(netlist_text, name):
+    """Kit MOS devices of one subcircuit as (gate node, model, w, l, m), sizes in m."""
+    devices = []
+    for fields in subcircuit_lines(netlist_text, name):
+        if fields[0].lower().startswith("x") and len(fields) > 5 and fields[5] in OXIDE_F_PER_UM2:
             values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
             devices.append((fields[2], fields[5], spice_number(values["w"]), spice_number(values["l"]),
                             spice_number(values.get("m", "1"))))
-    raise FitError(f"no subcircuit {name} in the netlist")
+    return devices
 
 
 def net_capacitance(netlist_text, name, net):
     """Sum (F) of the capacitors on net inside one subcircuit, as an extraction writes them."""
-    joined = re.sub(r"\n\+", " ", netlist_text)
-    inside = False
-    seen = False
     total = 0.0
     found = False
-    for line in joined.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = fields[1] == name
-            seen = seen or inside
-            continue
-        if keyword.startswith(".ends"):
-            if inside:
-                break
-            continue
-        if inside and keyword.startswith("c") and len(fields) >= 4:
+    for fields in subcircuit_lines(netlist_text, name):
+        if fields[0].lower().startswith("c") and len(fields) >= 4:
             if net.lower() in (fields[1].lower(), fields[2].lower()):
                 total += spice_number(fields[3])
                 found = True
-    if not seen:
-        raise FitError(f"no subcircuit {name} in the netlist")
     if not found:
         raise FitError(f"no capacitor on {net} in {name}; is it the extracted netlist?")
     return total
