@@ -12,6 +12,9 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sequencer_spice import OUTPUT_PINS  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "sequencer" / "config.mk"
 SDC = ROOT / "flow" / "sequencer" / "sequencer.sdc"
@@ -35,7 +38,6 @@ INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\w+)\s*\(", re.M)
 KEPT_TYPES = re.compile(r"sg13g2_(dlygate\w+|buf_\d+|inv_\d+)$")
 CONSTRAINED_PIN = re.compile(r"\b(u_[\w*]+)/(\w+)")
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\\?[\w\[\]]+)\s*\)")
-OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO"}
 NUMBER = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
 
 

@@ -10,6 +10,9 @@ import sys
 SUPPLY = {"VDD": "VDDL", "VSS": "VSS"}
 RAILS = {"0": "VSS", "1": "VDDL"}
 
+# output pins of the kit cells that the sequencer uses
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO"}
+
 
 class MappingError(Exception):
     pass

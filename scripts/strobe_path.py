@@ -3,9 +3,8 @@
 import argparse
 import sys
 
-from sequencer_spice import MappingError, read_cell_pins
+from sequencer_spice import OUTPUT_PINS, MappingError, read_cell_pins
 
-OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO"}
 SUPPLIES = {"VDDL", "VSS"}
 
 
