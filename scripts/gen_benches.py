@@ -168,7 +168,7 @@ def stimulus(run):
             waves.set("CLK", rise + run.high(index), 0)
         if index == last_reset:
             # release reset while the clock is low
-            waves.set("RST_N", rise + run.high_ns + low_ns / 2, 1)
+            waves.set("RST_N", rise + run.high(index) + low_ns / 2, 1)
     if last_reset < 0:
         waves.points["RST_N"] = [(0.0, 1)]
     return waves
