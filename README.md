@@ -34,7 +34,7 @@ The bitlines float while the macro is idle, so a cell leaks only into its own bi
 
 ## Results
 
-The table is the spec table of the CI run on commit 9151c0d (`bash .ci/run` on a clean clone with an empty HOME, 46 minutes and 257.8 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 9), copied from `build/signoff/potbuf/spec/table.md` of that run. Every macro bench, the column strobe benches and the model's transistor reference simulate the drawn column as Magic extracts it, with the sequencer netlist, the decoder, the replica and the leaf cells outside the column from their schematics, so the sign-off command labels those rows "met on the schematic". The two read access rows and the three model rows are therefore taken on the extracted column. The column's own configuration (`signoff/column.toml`) ended in SIGNOFF PASS in the same run, and the three planted faults of the macro configuration were caught. The last ten rows are the project's own. The March C- bench is not built yet, and the routed sequencer misses the kit deck's density rules, which apply to a whole chip. Both stand in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.055 uA (see Model and sequencer).
+The table is the spec table of the CI run on commit 9151c0d (`bash .ci/run` on a clean clone with an empty HOME, 46 minutes and 257.8 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 9, and the same to the printed digit in run 10 on 6872e54), copied from `build/signoff/potbuf/spec/table.md` of that run. Every macro bench, the column strobe benches and the model's transistor reference simulate the drawn column as Magic extracts it, with the sequencer netlist, the decoder, the replica and the leaf cells outside the column from their schematics, so the sign-off command labels those rows "met on the schematic". The two read access rows and the three model rows are therefore taken on the extracted column. The column's own configuration (`signoff/column.toml`) ended in SIGNOFF PASS in the same run, and the three planted faults of the macro configuration were caught. The last ten rows are the project's own. The March C- bench is not built yet, and the routed sequencer misses the kit deck's density rules, which apply to a whole chip. Both stand in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.055 uA (see Model and sequencer).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

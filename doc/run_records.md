@@ -17,6 +17,7 @@ Times per run are taken from the run folders that `signoff run` leaves in `build
 | 7 | 67ff06b (`bash .ci/run` on a clean clone, empty HOME) | 36 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | every macro run reached its end again, with the same figures as run 6 to the printed digit; both planted faults of the potbuf configuration and the missing contact of the column's were caught; open only March C- (not built) and the routed sequencer's density markers; 226.6 CPU minutes by the shell's `times` (225.5 user, 1.1 system), on 8 cores |
 | 8 | b484540 (`bash .ci/run` on a clean clone, empty HOME) | 36 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | the same as run 7, figures equal to the printed digit; 222.4 CPU minutes by `times`, on 8 cores |
 | 9 | 9151c0d (`bash .ci/run` on a clean clone, empty HOME) | 46 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | the first whole run with the extracted column in the macro, the new precharge window, the self-timed write and its standby deck; every macro run reached its end, every row not pending was met, and the three planted faults (cut on WWL, SPEED_L reset, replica tap) were caught; open only March C- and the routed sequencer's density markers; read access 4.208 and 4.168 ns (fast mode, slow, 0 and 85 C) and 8.008 and 7.480 ns (economy); 257.8 CPU minutes by `times` (256.6 user, 1.2 system), on 8 cores |
+| 10 | 6872e54 (`bash .ci/run` on a clean clone, empty HOME) | 45 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | run 9's code with three refactors that leave every deck and netlist as they were (one subcircuit reader in the model fit, the kit cells' output pins named once, the reset release in the bench generator); the spec table equal to run 9's to the printed digit, the three planted faults caught; 257.2 CPU minutes by `times` (256.0 user, 1.2 system), on 8 cores |
 
 The causes and changes between the runs are in `doc/design_notes.md` (Sequencer and decoder; Whole-macro simulation).
 
