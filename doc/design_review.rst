@@ -62,8 +62,10 @@ stands in ``signoff/pending``.
      - ``seq_reset`` (row ``logic_reset``), which resets the RTL with the
        kit's slow and fast cell delays from every X, during a write and
        during a read, and counts unknown outputs and enables that fall out
-       of order; a transistor-level reset during a write (not built yet,
-       pending).
+       of order; ``reset_fast`` and ``reset_eco`` (rows
+       ``reset_write_cells_fast`` and ``reset_write_cells_eco``), which
+       assert RST_N inside the write window of one word at the slow corner
+       and count the cells of the other 15 words that changed.
    * - The strobe margin is never held by a figure: with the replica sized
        for 25 fF per bitline and a drawn column at 40 fF, the slowest cell
        misreads while the access time and every row still pass.
@@ -172,8 +174,10 @@ stands in ``signoff/pending``.
        already fall on RST_N. The longest recovery path is now the
        registers' clear, 0.81 ns at the slow Liberty, and the pin notes give
        1.5 ns below 1.08 V.
-     - ``seq_flow`` (``reset_recovery_ns``); the transistor-level case stays
-       pending (``reset_recovery``).
+     - ``seq_flow`` (``reset_recovery_ns``); ``reset_fast`` and ``reset_eco``
+       (rows ``reset_recovery_fast`` and ``reset_recovery_eco``), a read
+       whose clock edge comes 1.0 ns (fast mode, 1.08 V) or 1.5 ns (economy
+       mode, 0.95 V) after RST_N rises, at the slow corner.
    * - Second review: the flow's clock-tree repair, its write word-line check,
        the reset fault patch and the model still assumed a write that ends on
        the clock's fall.
@@ -224,9 +228,12 @@ stands in ``signoff/pending``.
        ``model_strobe_margin``, at every corner on the schematic column.
    * - No circuit fault is caught through the model.
      - serious
-     - The replica-tap fault is to be entered twice, once aimed at the
-       model's strobe margin row.
-     - Not built yet (pending ``fault_replica_tap``).
+     - The replica-tap patch is entered a second time, aimed at the model's
+       strobe margin row. It is not caught there, because the economy tap
+       only adds margin: with the taps swapped, the margin of a cell
+       3 sigma slow stays at 0.30, 0.32 and 0.37 ns at fast, slow and sf.
+     - Fault ``replica_tap_model``, a listed miss in ``signoff/pending``;
+       model bench runs on a patched copy in ``doc/run_records.md``.
    * - The model bench adds two whole-macro access runs at every corner.
      - moderate
      - The model's transistor reference is a read path of the sequencer,
@@ -238,8 +245,8 @@ stands in ``signoff/pending``.
      - serious
      - RST_N is constrained to rise at least 1.0 ns before CLK, from the
        routed block's recovery path (0.81 ns at the slow corner).
-     - ``seq_flow`` slack rows; the transistor-level case is pending
-       (``reset_recovery``).
+     - ``seq_flow`` slack rows; ``reset_fast`` and ``reset_eco`` (rows
+       ``reset_recovery_fast`` and ``reset_recovery_eco``).
    * - March C- on zero-delay cell models gives zero-width precharge and
        strobe pulses.
      - serious

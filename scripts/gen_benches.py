@@ -87,6 +87,17 @@ class HeldRun(Run):
         return self.high_ns + (self.hold_ns if index == self.held else 0.0)
 
 
+@dataclass
+class ResetRun(Run):
+    """A run whose RST_N falls after_ns into cycle interrupted and rises recovery_ns before the next edge."""
+    interrupted: int = -1
+    after_ns: float = 0.0
+    recovery_ns: float = 0.0
+
+    def reset_pulse(self):
+        return (self.rise(self.interrupted) + self.after_ns, self.rise(self.interrupted + 1) - self.recovery_ns)
+
+
 def reset_cycles():
     """One clocked cycle with RST_N low.
 
@@ -169,16 +180,22 @@ def stimulus(run):
         if index == last_reset:
             # release reset while the clock is low
             waves.set("RST_N", rise + run.high(index) + low_ns / 2, 1)
+        if isinstance(run, ResetRun) and index == run.interrupted:
+            fall, release = run.reset_pulse()
+            waves.set("RST_N", fall, 0)
+            waves.set("RST_N", release, 1)
     if last_reset < 0:
         waves.points["RST_N"] = [(0.0, 1)]
     return waves
 
 
 def expected_reads(run):
-    memory = {}
+    memory = dict(run.memory)
     reads = []
     for index, cycle in enumerate(run.cycles):
-        if cycle.kind == "write":
+        if isinstance(run, ResetRun) and index == run.interrupted:
+            memory.pop(cycle.address, None)
+        elif cycle.kind == "write":
             memory[cycle.address] = cycle.data
         elif cycle.kind == "read":
             reads.append((index, memory[cycle.address]))
@@ -217,7 +234,8 @@ def header(title, run, save, initial=None):
         lines.append(f"Cwire_q{b} Q{b} 0 {Q_WIRE_FF}f")
     lines.append("")
     lines += power_up_state() if initial is None else initial
-    lines += [".control", "set num_threads=1", "save " + " ".join(save)]
+    lines += [".control", "set num_threads=1"]
+    lines += ["save " + " ".join(save[start:start + 20]) for start in range(0, len(save), 20)]
     return lines
 
 
@@ -234,6 +252,11 @@ def source_lines(run):
     return lines
 
 
+def power_up_word(row):
+    """Word held by row in the power-up state."""
+    return CHECKERBOARD[row] ^ 0xFFFF
+
+
 def power_up_state(columns=range(BITS)):
     """Start every cell and sense latch in a set state.
 
@@ -243,7 +266,7 @@ def power_up_state(columns=range(BITS)):
     every bit, and the latches start with Q high.
     """
     def inverse_checkerboard(column, row):
-        return ("0", "{supply}") if (CHECKERBOARD[row] >> column) & 1 else ("{supply}", "0")
+        return ("{supply}", "0") if (power_up_word(row) >> column) & 1 else ("0", "{supply}")
 
     conditions = []
     for column in columns:
@@ -435,6 +458,41 @@ def write_high_deck():
     return lines
 
 
+def reset_write_deck(mode, after_ns, recovery_ns):
+    # RST_N falls inside the write window of word 6, then rises the recovery time
+    # before the edge of a read of word 7
+    written, read = 6, 7
+    cycles = reset_cycles() + [Cycle("write", written, power_up_word(written) ^ 0xFFFF), Cycle("read", read)]
+    run = ResetRun(mode, mode.period_ns / 2, cycles, memory={row: power_up_word(row) for row in range(WORDS)},
+                   interrupted=1, after_ns=after_ns, recovery_ns=recovery_ns)
+    fall, _ = run.reset_pulse()
+    kept = [row for row in range(WORDS) if row != written]
+    cells = [f"v(xdut.xcolumn{column}.xcell{row}_q)" for column in range(BITS) for row in kept]
+    lines = header(f"reset during a write, {mode.name} mode", run,
+                   [f"v(xdut.wwl{written})", f"v(xdut.wwlb{written})"] + save_outputs() + cells)
+    lines += transient(run) + bit_checks(run)
+
+    # the reset must land inside the write window
+    lines.append(f"meas tran wwl_at_reset find v(xdut.wwl{written}) at={ns(fall)}n")
+    lines.append(f"meas tran wwlb_at_reset find v(xdut.wwlb{written}) at={ns(fall)}n")
+    lines.append("let inside = (wwl_at_reset gt 0.8 * supply) * (wwlb_at_reset lt 0.2 * supply)")
+    lines.append('echo "reset_inside_write = $&inside"')
+
+    # every cell of the other words at the end of the run
+    lines.append("let changed = 0")
+    lines.append("let last = length(time) - 1")
+    for row in kept:
+        for column in range(BITS):
+            node = f"v(xdut.xcolumn{column}.xcell{row}_q)[last]"
+            if (power_up_word(row) >> column) & 1:
+                lines.append(f"let changed = changed + ({node} lt 0.5 * supply)")
+            else:
+                lines.append(f"let changed = changed + ({node} gt 0.5 * supply)")
+    lines.append('echo "cells_changed = $&changed"')
+    lines += [".endc", ".end"]
+    return lines
+
+
 def energy_deck():
     word = 5
     reads = 4
@@ -470,6 +528,9 @@ def main():
         "standby": standby_deck(),
         "standby_write_high": write_high_deck(),
         "energy": energy_deck(),
+        # reset recovery from the flow's timing: 1.0 ns, and 1.5 ns below 1.08 V
+        "reset_fast": reset_write_deck(FAST, 5.0, 1.0),
+        "reset_eco": reset_write_deck(ECONOMY, 10.0, 1.5),
     }
     for name, lines in decks.items():
         path = folder / f"{name}.sp"

@@ -14,7 +14,8 @@ GENERATORS = [
     ("scripts/gen_netlists.py", "spice", ["column_drawn.spice", "potbuf.spice"]),
     ("scripts/gen_benches.py", "benches",
      ["sim_fast.sp", "sim_eco.sp", "pattern_fast.sp", "pattern_eco.sp",
-      "access_fast.sp", "access_eco.sp", "standby.sp", "energy.sp"]),
+      "access_fast.sp", "access_eco.sp", "standby.sp", "energy.sp",
+      "standby_write_high.sp", "reset_fast.sp", "reset_eco.sp"]),
 ]
 
 
@@ -29,7 +30,8 @@ def test_generator_reproduces_committed_files(script, folder, names, tmp_path):
 
 # Structure of the macro decks
 
-MACRO_DECKS = GENERATORS[1][2]
+RESET_DECKS = {"reset_fast.sp": 1.0, "reset_eco.sp": 1.5}
+MACRO_DECKS = [name for name in GENERATORS[1][2] if name not in RESET_DECKS]
 
 
 def pwl_points(deck, source):
@@ -69,3 +71,27 @@ def test_energy_window_covers_the_last_four_cycles():
     assert stop == end
     assert stop - start == pytest.approx(4 * 10.0)
     assert len(reads) == 4 and all(start < time < stop for time in reads)
+
+
+def falling_edges(points):
+    return [time for (time, level), (_, before) in zip(points[1:], points) if before and not level]
+
+
+@pytest.mark.parametrize("name, recovery_ns", RESET_DECKS.items())
+def test_reset_deck_interrupts_a_write_and_recovers_before_a_read(name, recovery_ns):
+    deck = (ROOT / "benches" / name).read_text()
+    reset = pwl_points(deck, "Vsrc_rst_n")
+    clock = rising_edges(pwl_points(deck, "Vsrc_clk"))
+    write = falling_edges(pwl_points(deck, "Vsrc_wen"))
+    release = rising_edges(reset)
+    fall = falling_edges(reset)
+    print(f"{name}: RST_N falls at {fall} ns and rises at {release} ns, clock edges {clock} ns, WEN falls at {write} ns")
+    assert len(fall) == 1 and len(release) == 2 and len(write) == 1
+
+    # the write's clock edge comes before the fall, and the next edge comes the recovery time after the rise
+    edge = max(time for time in clock if time < fall[0])
+    assert write[0] < edge
+    later = min(time for time in clock if time > release[1])
+    assert later - release[1] == pytest.approx(recovery_ns)
+    assert fall[0] < release[1] < later
+

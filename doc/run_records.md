@@ -306,6 +306,27 @@ The word-line window at ff is at least the pulse that the write-margin bench app
 
 After the second review the arm flops take the latched request and are cleared by RST_N, and the sense enable takes the write arm. The slice was run again at ss, 1.08 V, 85 C (fast mode), ss, 0.95 V, 0 C and ff, 1.05 V, 85 C (economy mode) on the extracted column. The read times were unchanged to the printed digit (4.09 and 4.20 ns, 7.93 and 8.03 ns, 3.30 and 3.37 ns), every access returned its data, and SEN_B stayed on from the start of each write to 0.3 to 0.7 ns after WE fell.
 
+## Reset during a write
+
+`reset_fast` and `reset_eco` start every cell in the power-up pattern (the inverse checkerboard), write the inverse of word 6's pattern, and pull RST_N low inside that write's word-line window. RST_N rises again the recovery time of the pin notes before the clock edge of a read of word 7 (1.0 ns in fast mode, 1.5 ns in economy mode). The decks check the read, confirm that WWL6 was high and WWLB6 low when RST_N fell, and count the cells of the 15 other words that no longer hold their pattern at the end of the run. Both ran with `signoff sim signoff/potbuf.toml BENCH --corner slow --samples 0` on the Yosys sequencer netlist and the extracted column, one ngspice thread each.
+
+| Bench | Supply | RST_N falls | WWL6 and WWLB6 then | Cells changed | Read errors | CPU |
+|---|---|---|---|---|---|---|
+| reset_fast | 1.08 V | 5.0 ns after the write's edge | 1.0799 V and 0.000 V | 0 | 0 | 3.1 min |
+| reset_eco | 0.95 V | 10.0 ns after the write's edge | 0.950 V and 0.000 V | 0 | 0 | 4.7 min |
+
+A first fast-mode run pulled RST_N low 2.0 ns after the edge, before the word line rose. A run of the same deck with RST_N left high put the window of WWL6 at 3.17 to 7.44 ns after the edge (WWLB6 low from 2.56 to 7.84 ns), so the fall was moved to 5.0 ns.
+
+## Replica-tap fault on the model
+
+The replica-tap patch (`tests/faults/replica_tap.patch`) swaps the taps, so economy mode reads with the fast-mode replica load. The `model` bench ran on a patched copy at three corners with `signoff sim signoff/potbuf.toml model --corner C --samples 0`. The strobe margin of a cell 3 sigma slow, the worse of both modes, stayed positive at each, so the `model_strobe_margin` row cannot catch the fault. The economy tap only adds margin, and the fast tap alone still strobes after the slow cell's trip at the economy supply. The fault is entered as `replica_tap_model` and stands in `signoff/pending` as a listed miss.
+
+| Corner | Strobe margin (ns) | Access error (%) | Bitline error (%) | Transistor read path, fast and economy (ns) | CPU |
+|---|---|---|---|---|---|
+| fast | 0.3046 | 2.74 | 2.1005 | 2.2455, 2.7117 | 3.8 min |
+| slow | 0.3212 | 1.055 | 2.1831 | 5.1585, 6.5208 | not timed |
+| sf | 0.3654 | 0.6583 | 3.2108 | 4.3446, 5.0177 | not timed |
+
 ## Other records
 
 The write margin by the pulsed method against a slow ramp at sf for one cell, and the off-current against channel length at the fast corner and 85 C, are in `doc/cell_records.md` (Pulse against ramp; Off-current against channel length).
