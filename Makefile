@@ -14,6 +14,9 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 LEAVES := bitcell precharge write_driver sense predecoder row_driver replica
 LEAF_NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sequencer/base
+FLOW_RECORD := build/flow/flow_record.json
+
 ifeq ($(MODE),fast)
 SIM_BENCH := sim_fast
 MC_VDD := 1.08
@@ -28,7 +31,8 @@ endif
 
 all: netlists
 
-netlists: $(LEAF_NETLISTS) build/netlist/sequencer.spice build/netlist/strobe_path.spice
+netlists: $(LEAF_NETLISTS) build/netlist/sequencer.spice build/netlist/sequencer_routed.spice \
+  build/netlist/strobe_path.spice
 
 # netlist one leaf; xschem wants its own conf folder and in-memory undo when runs overlap
 build/netlist/%.spice: cells/%.sch
@@ -43,8 +47,20 @@ build/netlist/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl scri
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/synth/sequencer.log -c scripts/synth_sequencer.tcl
 	$(PYTHON) scripts/sequencer_spice.py build/synth/sequencer.json $(STDCELL_SPICE) $@
 
-# cut the strobe path out of the sequencer for the column benches
-build/netlist/strobe_path.spice: build/netlist/sequencer.spice scripts/strobe_path.py
+# Run the sequencer through the OpenROAD flow in build/flow, where the seq_flow bench
+# judges the same run. Its record of the inputs lets the bench refuse a run that is not
+# of the current RTL and flow configuration.
+$(FLOW_RECORD): rtl/sequencer.sv $(wildcard flow/sequencer/*) scripts/seq_flow.py
+	$(PYTHON) scripts/seq_flow.py --flow-only
+
+# write the routed sequencer with its wire capacitance, pins in the synthesised order
+build/netlist/sequencer_routed.spice: $(FLOW_RECORD) build/netlist/sequencer.spice scripts/routed_spice.py \
+  scripts/sequencer_spice.py
+	$(PYTHON) scripts/routed_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+	  $(STDCELL_SPICE) build/netlist/sequencer.spice $@
+
+# cut the strobe path out of the routed sequencer for the column benches
+build/netlist/strobe_path.spice: build/netlist/sequencer_routed.spice scripts/strobe_path.py
 	$(PYTHON) scripts/strobe_path.py $< $(STDCELL_SPICE) $@
 
 # retype the netlists and decks that are committed beside their scripts
@@ -68,8 +84,8 @@ model: netlists column-layout
 seq-reset:
 	$(PYTHON) scripts/seq_reset.py
 
-seq-flow:
-	$(PYTHON) scripts/seq_flow.py
+seq-flow: $(FLOW_RECORD)
+	$(PYTHON) scripts/seq_flow.py --reuse
 
 seq-leakage: netlists
 	$(PYTHON) scripts/seq_leakage.py build/synth/sequencer.v

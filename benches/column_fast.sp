@@ -71,7 +71,7 @@ Cwire_pre PRE_B 0 12f
 Xsen_load VDD SEN_B VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1 m=15 as=0.8p ad=0.8p ps=8.4u pd=8.4u
 Cwire_sen SEN_B 0 12f
 
-* replica, and the strobe path cut from the synthesised sequencer at build time
+* replica, and the strobe path cut from the routed sequencer at build time
 .include $ROOT/build/netlist/strobe_path.spice
 Xreplica RWL_EN REP_PRE_B SPEED_L DONE VDD 0 replica
 Xstrobe DONE RWL_EN STROBE VDD 0 strobe_path

@@ -28,7 +28,7 @@ PREDECODER_WORDS = [0, 5, 10, 15]
 # inner nets as it does (xcell0_q, xsense_x), because signoff renames them only in a
 # cell that a deck instantiates itself.
 INCLUDES = [
-    "$ROOT/build/netlist/sequencer.spice",
+    "$ROOT/build/netlist/sequencer_routed.spice",
     "$ROOT/spice/decoder.spice",
     "$ROOT/spice/potbuf.spice",
 ]

@@ -19,7 +19,7 @@ from gen_netlists import DATA_WIRE_FF, PHASE_WIRE_FF, WORDLINE_WIRE_FF  # noqa: 
 DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "rtl" / "potbuf_model.sv"
 TESTBENCH = DECKS / "tb_read.sv"
-SEQUENCER = ROOT / "build" / "netlist" / "sequencer.spice"
+SEQUENCER = ROOT / "build" / "netlist" / "sequencer_routed.spice"
 DECODER = ROOT / "spice" / "decoder.spice"
 
 NS = 1e-9
@@ -72,7 +72,7 @@ def check_cells(netlist_text, includes):
     needed = {"column", "bitcell", "precharge", "write_driver", "sense", "predecoder", "row_driver", "replica",
               "sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_dfrbp_1", "sg13g2_nand3b_1"}
     sequencer_text = SEQUENCER.read_text()
-    needed |= {name.lower() for name in re.findall(r"\bsg13g2_\w+", sequencer_text)}
+    needed |= {name.lower() for name in re.findall(r"^X\S*\s.*\s(sg13g2_\w+)\s*$", sequencer_text, re.M | re.I)}
     defined = defined_subcircuits(netlist_text)
     for path in includes:
         defined |= defined_subcircuits(path.read_text())

@@ -3,6 +3,8 @@
 
 import argparse
 import fnmatch
+import hashlib
+import json
 import os
 import re
 import shutil
@@ -19,6 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "sequencer" / "config.mk"
 SDC = ROOT / "flow" / "sequencer" / "sequencer.sdc"
 RTL = ROOT / "rtl" / "sequencer.sv"
+RECORD = "flow_record.json"
+RESULTS = ["6_final.gds", "6_final.v", "6_final.spef", "6_final.odb"]
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -63,6 +67,41 @@ def require(path, what):
     if not Path(path).is_file():
         raise FlowError(f"no {what} ({path})")
     return Path(path)
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def flow_inputs():
+    """Digest of every project file that the flow reads or that sets how it runs."""
+    paths = [RTL, Path(__file__).resolve()] + sorted(CONFIG.parent.iterdir())
+    return {str(path.relative_to(ROOT)): digest(path) for path in paths if path.is_file()}
+
+
+def write_record(work, results, inputs, setting):
+    record = {"inputs": inputs, "setting": setting,
+              "results": {name: digest(results / name) for name in RESULTS}}
+    (work / RECORD).write_text(json.dumps(record, indent=2) + "\n")
+
+
+def check_record(work, results, setting):
+    """Refuse results that do not come from the current RTL and flow configuration."""
+    path = work / RECORD
+    if not path.is_file():
+        raise FlowError(f"no {RECORD} in {work}, so the results there are of no known run; run make netlists")
+    try:
+        record = json.loads(path.read_text())
+        stale = [name for name, value in flow_inputs().items() if record["inputs"].get(name) != value]
+        stale += [name for name in record["inputs"] if not (ROOT / name).is_file()]
+        stale += [f"setting {key}" for key, value in setting.items() if record["setting"].get(key) != value]
+        changed = [name for name in RESULTS if record["results"].get(name) != digest(results / name)]
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise FlowError(f"cannot read {path}: {error}")
+    if stale:
+        raise FlowError(f"the flow in {work} ran on other inputs ({', '.join(sorted(set(stale)))}); run make netlists")
+    if changed:
+        raise FlowError(f"results changed since the flow wrote them: {', '.join(changed)}")
 
 
 def route_violations(log, report):
@@ -208,7 +247,9 @@ def parse_sta(text, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default=str(ROOT / "build" / "flow"))
-    parser.add_argument("--reuse", action="store_true", help="judge the last run again without rerunning the flow")
+    parser.add_argument("--reuse", action="store_true",
+                        help="judge the last run again without rerunning the flow, if it ran on the current inputs")
+    parser.add_argument("--flow-only", action="store_true", help="run the flow and stop before the checks")
     args = parser.parse_args()
 
     start = time.monotonic()
@@ -236,9 +277,12 @@ def main():
         if not keep:
             raise FlowError(f"no delay or driver cells instantiated in {RTL}")
         work.mkdir(parents=True, exist_ok=True)
+        setting = {"flow_home": str(flow_home), "pdk_root": str(pdk_root), "cores": CORES}
+        inputs = flow_inputs()
 
         # Run the stock flow from synthesis to the final GDS
         if not args.reuse:
+            (work / RECORD).unlink(missing_ok=True)
             for folder in ["logs", "objects", "reports", "results"]:
                 shutil.rmtree(work / folder, ignore_errors=True)
             print(f"running the flow on {RTL.relative_to(ROOT)} with {len(keep)} delay and driver cells kept", flush=True)
@@ -248,8 +292,18 @@ def main():
                     env.setdefault(variable, shutil.which(tool))
             run(["make", "-f", flow_home / "Makefile", f"FLOW_HOME={flow_home}", f"DESIGN_CONFIG={CONFIG}",
                  f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"], work / "flow.log", work, FLOW_LIMIT, env)
-        for name in ["6_final.gds", "6_final.v", "6_final.spef", "6_final.odb"]:
+        for name in RESULTS:
             require(results / name, f"flow result {name}")
+
+        # Record the inputs of a new run, or check that the last run had the current ones
+        if args.reuse:
+            check_record(work, results, setting)
+            print(f"reusing the flow run in {work}, made from the current RTL and configuration", flush=True)
+        else:
+            write_record(work, results, inputs, setting)
+        if args.flow_only:
+            print(f"flow results in {results}, checks left for the seq_flow bench", flush=True)
+            return 0
 
         # Check that every gate input that the constraints name still carries its RTL signal
         netlist = (results / "6_final.v").read_text()

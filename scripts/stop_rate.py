@@ -117,8 +117,10 @@ def deck(run, corner, options, step_ns):
     lines = ["potbuf read-path slice, stop-rate variant", *corner_lines(corner),
              f".option {options}" if options else "",
              f".include {PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    # The routed sequencer stands in for the synthesised one, which has the same subcircuit name
     for path in sorted((ROOT / "build/netlist").glob("*.spice")):
-        lines.append(f".include {path}")
+        if path.name != "sequencer.spice":
+            lines.append(f".include {path}")
     lines += [f".include {ROOT}/spice/decoder.spice", f".include {EXTRACTED_COLUMN}", ""]
     lines += slice_netlist()
     lines += ["", f".param supply={{{run.mode.supply}}}", ".csparam supply = {supply}",

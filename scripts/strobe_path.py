@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Strobe path cut from the synthesised sequencer"""
+"""Strobe path cut from the routed sequencer"""
 import argparse
 import sys
 
@@ -13,9 +13,15 @@ class ConeError(Exception):
 
 
 def read_instances(path):
-    """Instance lines of a netlist, split into words."""
+    """Instance lines and capacitor lines of a netlist, split into words."""
     with open(path) as handle:
-        return [line.split() for line in handle if line.startswith(("X", "x"))]
+        lines = [line.split() for line in handle]
+    instances = [words for words in lines if words and words[0][0] in "Xx"]
+    capacitors = [words for words in lines if words and words[0][0] in "Cc"]
+    for words in capacitors:
+        if len(words) != 4 or words[2] not in SUPPLIES:
+            raise ConeError(f"{words[0]} is not a grounded capacitor")
+    return instances, capacitors
 
 
 def cone(instances, cell_pins, output, cuts):
@@ -56,21 +62,28 @@ def main():
 
     try:
         cell_pins, _ = read_cell_pins(args.cells)
-        instances = read_instances(args.sequencer)
+        instances, capacitors = read_instances(args.sequencer)
         picked = cone(instances, cell_pins, "STROBE", {"DONE", "read_line"})
     except (ConeError, MappingError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    lines = ["* strobe path cut from the synthesised sequencer by scripts/strobe_path.py",
+    # Keep the wire of every net that the cut touches, its inputs included
+    nets = {node for words in picked for node in words[1:-1]} - SUPPLIES
+    wires = [words for words in capacitors if words[1] in nets]
+
+    lines = ["* strobe path cut from the routed sequencer by scripts/strobe_path.py",
              ".subckt strobe_path DONE read_line STROBE VDDL VSS"]
     for words in sorted(picked):
+        lines.append(" ".join(words))
+        print(f"  {words[0]} {words[-1]}")
+    for words in sorted(wires):
         lines.append(" ".join(words))
         print(f"  {words[0]} {words[-1]}")
     lines.append(".ends strobe_path")
     with open(args.output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print(f"wrote {args.output}: {len(picked)} cells")
+    print(f"wrote {args.output}: {len(picked)} cells, {len(wires)} wire capacitors")
     return 0
 
 

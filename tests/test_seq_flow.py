@@ -69,3 +69,63 @@ def test_swapped_inputs_are_caught():
 def test_constraint_on_a_missing_instance_fails():
     with pytest.raises(seq_flow.FlowError):
         seq_flow.constrained_inputs_moved(RTL, RTL, "set_false_path -through [get_pins u_other/A]")
+
+
+# Record of the flow's inputs
+
+@pytest.fixture
+def flow_tree(tmp_path, monkeypatch):
+    """A project tree with an RTL file, a flow configuration and a finished run's results."""
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "scripts").mkdir()
+    (tmp_path / "rtl" / "sequencer.sv").write_text("module sequencer; endmodule\n")
+    (tmp_path / "flow" / "config.mk").write_text("export CORE_UTILIZATION = 35\n")
+    (tmp_path / "flow" / "sequencer.sdc").write_text("create_clock -period 10 [get_ports CLK]\n")
+    script = tmp_path / "scripts" / "seq_flow.py"
+    script.write_text("# flow script\n")
+    monkeypatch.setattr(seq_flow, "ROOT", tmp_path)
+    monkeypatch.setattr(seq_flow, "RTL", tmp_path / "rtl" / "sequencer.sv")
+    monkeypatch.setattr(seq_flow, "CONFIG", tmp_path / "flow" / "config.mk")
+    monkeypatch.setattr(seq_flow, "__file__", str(script))
+    work = tmp_path / "work"
+    results = work / "results"
+    results.mkdir(parents=True)
+    for name in seq_flow.RESULTS:
+        (results / name).write_text(f"{name} of the run\n")
+    setting = {"flow_home": "/flow", "pdk_root": "/pdk", "cores": 2}
+    seq_flow.write_record(work, results, seq_flow.flow_inputs(), setting)
+    return tmp_path, work, results, setting
+
+
+def test_record_of_the_current_inputs_is_accepted(flow_tree):
+    root, work, results, setting = flow_tree
+    print(sorted(seq_flow.flow_inputs()))
+    assert sorted(seq_flow.flow_inputs()) == ["flow/config.mk", "flow/sequencer.sdc", "rtl/sequencer.sv",
+                                              "scripts/seq_flow.py"]
+    seq_flow.check_record(work, results, setting)
+
+
+@pytest.mark.parametrize("change", ["rtl", "constraints", "new file", "removed file", "setting", "result",
+                                    "no record", "garbled record"])
+def test_stale_or_altered_run_is_refused(flow_tree, change):
+    root, work, results, setting = flow_tree
+    if change == "rtl":
+        (root / "rtl" / "sequencer.sv").write_text("module sequencer (input CLK); endmodule\n")
+    elif change == "constraints":
+        (root / "flow" / "sequencer.sdc").write_text("create_clock -period 5 [get_ports CLK]\n")
+    elif change == "new file":
+        (root / "flow" / "extra.tcl").write_text("puts extra\n")
+    elif change == "removed file":
+        (root / "flow" / "sequencer.sdc").unlink()
+    elif change == "setting":
+        setting = dict(setting, cores=4)
+    elif change == "result":
+        (results / "6_final.spef").write_text("edited\n")
+    elif change == "no record":
+        (work / seq_flow.RECORD).unlink()
+    else:
+        (work / seq_flow.RECORD).write_text("{\"inputs\": [")
+    with pytest.raises(seq_flow.FlowError) as error:
+        seq_flow.check_record(work, results, setting)
+    print(error.value)

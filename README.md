@@ -86,7 +86,7 @@ A rising CLK edge registers the inputs. In a read, the precharge pulse ends, RWL
 | VDDL | supply | Sequencer standard cells, at the same voltage as VDD |
 | VSS | ground | Common ground |
 
-The sense latches power up in a random state, so Q is undefined until the first read. CEN, WEN, A, D and SPEED must be stable at least 1.0 ns before CLK rises. With SPEED at 1 the clock may run at up to 100 MHz, and with SPEED at 0 at up to 40 MHz, because an economy-mode write holds its word line for up to 13 ns at the slow corner. Change the supply only while CEN is high. Slow the clock to 40 MHz and set SPEED to 0 before the supply falls below 1.08 V, and raise SPEED again only once the supply is back above 1.08 V.
+The sense latches power up in a random state, so Q is undefined until the first read. CEN, WEN, A, D and SPEED must be stable from at least 1.0 ns before CLK rises until 0.8 ns after it. The hold time covers the clock tree's latency to the input registers, so the block needs no delay cells on its inputs. With SPEED at 1 the clock may run at up to 100 MHz, and with SPEED at 0 at up to 40 MHz, because an economy-mode write holds its word line for up to 13 ns at the slow corner. Change the supply only while CEN is high. Slow the clock to 40 MHz and set SPEED to 0 before the supply falls below 1.08 V, and raise SPEED again only once the supply is back above 1.08 V.
 
 ## Getting started
 
@@ -109,7 +109,7 @@ Run the tests (the measurement scripts' tests, then `signoff run` on every confi
 | `make column` | Draws the column slice in Magic, checks the kit's LU.b and wide-metal spacing rules with the project's own script, and runs `signoff/column.toml` (KLayout DRC, netgen LVS, extraction and `column_rw` at every corner) |
 | `make model CORNER=slow` | Fits the real-number model from block decks and compares it with the transistor read path at one corner |
 | `make seq-reset` | Resets the sequencer RTL in Icarus with the kit's slow and fast cell delays and counts unknown outputs |
-| `make seq-flow` | Runs the sequencer through the kit's OpenROAD flow and prints router and DRC violations and the worst slack |
+| `make seq-flow` | Runs the sequencer through the kit's OpenROAD flow if the RTL or the flow configuration changed since the last run, then prints router and DRC violations and the worst slack |
 | `make seq-leakage` | Sums the sequencer's library leakage |
 | `make stoprate STOP_TAG=name` | Counts the reduced read-path decks that ngspice stops, in 24 variants of clock phase and data |
 
@@ -123,7 +123,7 @@ The column slice (16 bit cells, precharge, write driver and sense stage) is draw
 
 `rtl/potbuf_model.sv` models the macro with real-valued timing: CLK to the read word line, the bitline falling at the cell's read current into its capacitance down to the sense trip point, the replica delay of each mode, and DONE to latched Q. A strobe that comes before the bitline has tripped its sense stage latches the precharged 1. Its parameters come from short block decks at the corner under test, and the `model` bench compares it with a transistor read path (sequencer, decoder, replica and one column).
 
-The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). Its library leakage, the sum over the synthesised cells from the kit's Liberty at fast_1p32V_m40C, the only fast-process view, is 0.055 uA (0.148 uA at slow_1p08V_125C). That is beside the standby figure in the results, which leaves the sequencer out.
+The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). `make netlists` runs the flow once in `build/flow` and writes the routed block to SPICE with its clock tree, repair buffers and tie cells, and with the extracted wire capacitance of each net as one capacitor to VSS (`build/netlist/sequencer_routed.spice`). Every bench that simulates the sequencer, the column benches' strobe path among them, takes that netlist. The seq_flow bench judges the same run, and it fails if the RTL, a file of `flow/sequencer/` or the flow script has changed since the run was made, so you must run `make netlists` after such a change. The library leakage of the synthesised sequencer, the sum over its cells from the kit's Liberty at fast_1p32V_m40C, the only fast-process view, is 0.055 uA (0.148 uA at slow_1p08V_125C). That is beside the standby figure in the results, which leaves the sequencer out.
 
 ## Layout of the sources
 
@@ -131,7 +131,7 @@ The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). Its libr
 |---|---|
 | `cells/` | Leaf cells as xschem schematics: bitcell, precharge, write_driver, sense, predecoder, row_driver, replica |
 | `spice/` | Levels above the leaves: decoder (hand-written), the column as drawn and potbuf (typed out by `scripts/gen_netlists.py`) |
-| `rtl/` | Sequencer in SystemVerilog on sg13g2_stdcell, synthesised by `scripts/synth_sequencer.tcl` and written to SPICE by `scripts/sequencer_spice.py`; the real-number model |
+| `rtl/` | Sequencer in SystemVerilog on sg13g2_stdcell, synthesised by `scripts/synth_sequencer.tcl` and written to SPICE by `scripts/sequencer_spice.py`, routed by the flow and written with its wiring by `scripts/routed_spice.py`; the real-number model |
 | `flow/` | The sequencer's OpenROAD flow configuration and constraints, run by `scripts/seq_flow.py` |
 | `benches/` | ngspice testbenches; the macro decks are typed out by `scripts/gen_benches.py`; the model's block decks in `benches/model/` |
 | `measure/` | Hold SNM and write margin measurement, with tests in `tests/` |

@@ -100,4 +100,6 @@ After the fifth whole run, the `access_eco` deck at slow, 0 C that stops at 163 
 
 **The flow's repair moved a constraint and narrowed the precharge window.** The write check misses at the fast corner, and the setup repair worked on its path. It swapped the inputs of the write window gate, which put the exception written for write_armed on PRE_B, and because the check's data path runs through the clock tree to the delay cell, it upsized the tree buffers in front of that cell and split its leaf net. In one `make seq-flow` run the precharge check at the fast corner came to -0.050 ns, against -0.009 ns in the run of the run records with the tree kept as built. The flow now skips pin swaps and gate cloning, checks after routing that every gate input named in the constraints still carries its RTL signal, and keeps the clock tree's buffers and nets as built. The delay cell is still joined to a flop's leaf after the tree is built, now the read-arm flop's, because the window opens on the CLK pin and gains the tree's whole latency there.
 
+**The macro simulated the sequencer without its clock tree.** The benches took the synthesised netlist, in which one clock buffer drives every register, and no wire. They now take the routed block, with one capacitor to VSS for each net's extracted wire (coupling included, 153 fF of the 566 fF). The largest product of a net's wire resistance and capacitance is 5.8 ps, so the resistance is left out. The tree puts three buf_4 stages between the clock buffer and the arm flops and the delay cell that closes the precharge window (0.58 to 0.60 ns from CLK to the registers in the slow Liberty), and the read waits for them. The fast-mode read access at the slow corner went from 4.208 and 4.168 ns to 4.668 and 4.666 ns at 0 and 85 C, which leaves 0.33 ns of the 5 ns limit. The flow's hold repair also put 47 delay cells on the inputs, because their hold was constrained at 0 ns against the tree's 0.72 ns latency at the slow Liberty. The block then held 1,914 devices against 1,366, and one access run took about 55 % more CPU (run records, Routed sequencer). The inputs now must hold 0.8 ns after CLK rises, the least hold in 0.1 ns steps for which the repair placed no delay cell (two cells at 0.7 ns, 23 at 0.5 ns), and the pin notes say so.
+
 **The routed sequencer misses the kit deck's density rules.** Density minimums of 35 % Activ and 35 % on Metal1 to Metal5 apply to a whole chip. The 112 um block holds 14.8 % Activ and 8.5 to 21.9 % metal, and the stock fill reaches only TopMetal1 and TopMetal2, so the deck reports 7 density markers and nothing else. The row stays pending.

@@ -1,6 +1,6 @@
 # Run records
 
-Every figure on this page comes from the schematic netlists (leaf cells netlisted by xschem, the typed-out column and top level, and the sequencer as synthesised by Yosys onto kit cells), with no layout extracted, except in the section Extracted column, whose runs name the column that they simulate. Each whole CI run below is `bash .ci/run` on a fresh clone of the named commit with an empty HOME, on this machine's 8 cores, with the locked limits beside the clone where `signoff lock` looks for them.
+Every figure on this page comes from the schematic netlists (leaf cells netlisted by xschem, the typed-out column and top level, and the sequencer as synthesised by Yosys onto kit cells), with no layout extracted, except in the sections Extracted column and Routed sequencer, whose runs name the netlists that they simulate. Each whole CI run below is `bash .ci/run` on a fresh clone of the named commit with an empty HOME, on this machine's 8 cores, with the locked limits beside the clone where `signoff lock` looks for them.
 
 Times per run are taken from the run folders that `signoff run` leaves in `build/signoff/potbuf/`: the time between the writing of a run's command file and the last write of its log. Each ngspice run uses one thread (`set num_threads=1` in every deck), and `signoff run` ran eight at a time on eight cores, so these elapsed times stand for CPU time; they were not read from the operating system. The decks' `rusage` line left nothing in the logs, so CPU time was not read from ngspice either.
 
@@ -210,6 +210,26 @@ The fast corner's widths come from these runs:
 | the same with `--samples 0` and windows of 0.3, 0.6 and 2.5 ns | nominal write margin 258.5, 315.4 and 388.2 mV |
 
 At the fast corner the hold chain from the second write stagger step to the end of the hold takes 1.61 ns, and the word-line check's data path opens the window through PRE_B about 0.18 ns later than the hold's reference path, which the check counts against the width. The reset test with the fast Liberty delays (`make seq-reset`) gives a word-line window of 1.96 ns in fast mode, against 4.50 ns with the slow delays. The same run, which also resets an economy-mode write halfway through its window, left no output unknown and found no order violation or reset value error at either corner.
+
+## Routed sequencer
+
+These runs are on commit 9942175 with the routed sequencer in the work tree: every bench that holds the sequencer simulates the flow's netlist (`build/netlist/sequencer_routed.spice`) in place of the synthesised one, with the extracted column. Both netlists come from the same RTL.
+
+| Netlist | Cells | Devices | Wire |
+|---|---|---|---|
+| Synthesised by Yosys | 111 | 1,366 | none |
+| Routed by the flow | 201 | 1,914 | 226 capacitors, 566.0 fF (413.3 fF to ground, 152.8 fF of coupling) |
+
+The flow added 47 hold-repair `dlygate4sd3_1`, 22 tie cells on the registers' clear pins, a clock tree of six `buf_4` with one `buf_1` load, 12 `buf_1` repair buffers and two `buf_8`, and sized the write window gate to `and4_2`. Its netlist leaves out the 1,076 filler cells, which hold no devices. One net, the DONE flop's unused Q, has a single pin and no extracted wire. Two flow runs on the same inputs wrote the same netlist and DEF, byte for byte.
+
+| Run | Figures | CPU | On the synthesised sequencer |
+|---|---|---|---|
+| `signoff sim signoff/potbuf.toml access_fast --corner slow --samples 0 --out build/sim/access_slow` | read access 4.668 ns at 0 C and 4.666 ns at 85 C, 0 bit errors | 436 and 428 s, 858 s for both by `time` | 4.208 and 4.168 ns, 9.3 minutes for both (run 9) |
+| `signoff sim signoff/potbuf.toml column_fast --corner typ --samples 0 --out build/sim/column_typ` | strobe margin 0.531 ns, 0 read errors, RWL_EN to Q 1.775 ns | 3.4 s | no nominal run recorded; 3.0 s a sample (run 5) |
+
+The CPU of a run is the time between its command file and the last write of its log, with one ngspice thread a run and two runs at a time. The access decks print no count of time points.
+
+The flow itself takes 85 s of CPU (65 s user, 20 s system) and 69 s of wall time on its two cores, and the seq_flow bench's DRC and timing of that run 72 s. `make netlists` runs the flow once, and the bench judges that run, so a CI run runs it once.
 
 ## Crossings
 
