@@ -27,7 +27,7 @@ else
 $(error MODE must be fast or eco)
 endif
 
-.PHONY: all netlists sim mc test pytest signoff generated clean model seq-reset seq-flow seq-leakage stoprate
+.PHONY: all netlists sim mc test pytest signoff generated clean model march seq-reset seq-flow seq-leakage stoprate
 
 all: netlists
 
@@ -79,6 +79,11 @@ mc: netlists
 model: netlists column-layout
 	verilator --lint-only -Wall rtl/potbuf_model.sv
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# March C-, walking ones and write-then-read on the sequencer RTL around the array model, typical corner only
+march: netlists column-layout
+	verilator --lint-only -Wall rtl/potbuf_array.sv
+	signoff sim $(CONFIG) march --corner typ --samples 0
 
 # sequencer reset test, OpenROAD flow and library leakage
 seq-reset:

@@ -250,7 +250,14 @@ stands in ``signoff/pending``.
    * - March C- on zero-delay cell models gives zero-width precharge and
        strobe pulses.
      - serious
-     - The march bench is to run with the routed block's SDF delays, and the
-       model is to flag a short precharge or strobe pulse.
-     - Not built yet (pending ``march``). The reset test already runs with
-       SDF delays from the kit's slow and fast Liberty.
+     - The march bench runs the RTL with SDF delays from the kit's typical
+       Liberty, with the array's loads on the outputs and the economy-mode
+       delays scaled to 1.0 V from the transistor sequencer. The SDF times
+       the RTL's named cells, not the routed block, so the clock tree's
+       latency is missing: CLK to RWL_EN is 0.76 ns against the routed
+       transistor sequencer's 1.03 ns at typ, while the STROBE width and the
+       write window agree within 7 %. The array model flags a precharge pulse
+       shorter than the bitline's restore time and a STROBE pulse shorter
+       than the latch's capture time.
+     - ``march`` bench, rows ``logic_bench``, ``logic_walking`` and
+       ``logic_write_read``, and the ``strobe_early`` fault.

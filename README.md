@@ -34,7 +34,7 @@ The bitlines float while the macro is idle, so a cell leaks only into its own bi
 
 ## Results
 
-The table is the spec table of the CI run on commit 9151c0d (`bash .ci/run` on a clean clone with an empty HOME, 46 minutes and 257.8 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 9, and the same to the printed digit in run 10 on 6872e54), copied from `build/signoff/potbuf/spec/table.md` of that run. Every macro bench, the column strobe benches and the model's transistor reference simulate the drawn column as Magic extracts it, with the sequencer netlist, the decoder, the replica and the leaf cells outside the column from their schematics, so the sign-off command labels those rows "met on the schematic". The two read access rows and the three model rows are therefore taken on the extracted column. The column's own configuration (`signoff/column.toml`) ended in SIGNOFF PASS in the same run, and the three planted faults of the macro configuration were caught. The last ten rows are the project's own. The March C- bench is not built yet, and the routed sequencer misses the kit deck's density rules, which apply to a whole chip. Both stand in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.055 uA (see Model and sequencer).
+The table is the spec table of the CI run on commit 9151c0d (`bash .ci/run` on a clean clone with an empty HOME, 46 minutes and 257.8 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 9, and the same to the printed digit in run 10 on 6872e54), copied from `build/signoff/potbuf/spec/table.md` of that run. Every macro bench, the column strobe benches and the model's transistor reference simulate the drawn column as Magic extracts it, with the sequencer netlist, the decoder, the replica and the leaf cells outside the column from their schematics, so the sign-off command labels those rows "met on the schematic". The two read access rows and the three model rows are therefore taken on the extracted column. The column's own configuration (`signoff/column.toml`) ended in SIGNOFF PASS in the same run, and the three planted faults of the macro configuration were caught. The last ten rows are the project's own. The March C- bench was built after that run, so its row reads "not measured" here (see Model and sequencer for its figures). The routed sequencer misses the kit deck's density rules, which apply to a whole chip, and stands in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.055 uA (see Model and sequencer).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -108,6 +108,7 @@ Run the tests (the measurement scripts' tests, then `signoff run` on every confi
 |---|---|
 | `make column` | Draws the column slice in Magic, checks the kit's LU.b and wide-metal spacing rules with the project's own script, and runs `signoff/column.toml` (KLayout DRC, netgen LVS, extraction and `column_rw` at every corner) |
 | `make model CORNER=slow` | Fits the real-number model from block decks and compares it with the transistor read path at one corner |
+| `make march` | Runs March C-, walking ones and a write followed by a read of each word, in both modes, on the sequencer RTL around the array model at the typical corner |
 | `make seq-reset` | Resets the sequencer RTL in Icarus with the kit's slow and fast cell delays and counts unknown outputs |
 | `make seq-flow` | Runs the sequencer through the kit's OpenROAD flow if the RTL or the flow configuration changed since the last run, then prints router and DRC violations and the worst slack |
 | `make seq-leakage` | Sums the sequencer's library leakage |
@@ -123,6 +124,23 @@ The column slice (16 bit cells, precharge, write driver and sense stage) is draw
 
 `rtl/potbuf_model.sv` models the macro with real-valued timing: CLK to the read word line, the bitline falling at the cell's read current into its capacitance down to the sense trip point, the replica delay of each mode, and DONE to latched Q. A strobe that comes before the bitline has tripped its sense stage latches the precharged 1. Its parameters come from short block decks at the corner under test, and the `model` bench compares it with a transistor read path (sequencer, decoder, replica and one column).
 
+`make march` runs the sequencer RTL in Icarus around `rtl/potbuf_array.sv`, a real-number model of the array that takes the sequencer's phase outputs and returns DONE and Q. In the array a bitline of a cell holding 0 falls at the cell's read current into the bitline capacitance, the sense stage trips at V_TRIP, the replica raises DONE after its delay for the latched SPEED_L, and a write takes only when its word-line window, inside the cut and the drivers, lasts the cell's write time. The latch takes the sense output at the STROBE rise, so a STROBE ahead of the trip latches the precharged 1. The array counts a failure, with a message, for a precharge pulse shorter than the bitline's restore time (0 V to 90 %), a STROBE pulse shorter than the latch's STROBE-to-Q delay, a replica precharge shorter than its restore time, and any overlap of precharge, write drivers and word lines.
+
+The bench runs the model bench's block decks and one precharge deck (`benches/model/precharge.sp`) at the typical corner and fits the array's parameters from them. The kit's cell models have no delays of their own, so the RTL runs with `-gspecify` and an SDF that OpenSTA writes from the kit's typical Liberty (1.2 V, 25 C), with the array's loads on the sequencer's outputs. No Liberty is characterised at 1.0 V, so economy mode runs on the same delays times the ratio of the transistor sequencer's delays at 1.0 V and 1.2 V (1.561). Each mode runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0, with words of zeros and ones), walking ones (each word in turn holds a single one while every word is read back), and a write followed at once by a read of the same word with a pattern and its inverse. Q is checked just before the next rising edge. The rows are `logic_bench` (`failures`), `logic_walking` and `logic_write_read`, at the typical corner only. A run took 2.5 CPU minutes.
+
+| Figure at typ | Fast mode, 100 MHz | Economy mode, 40 MHz |
+|---|---|---|
+| March C- failures in 80 reads | 0 | 0 |
+| Walking-ones failures in 256 reads | 0 | 0 |
+| Write-then-read failures in 32 reads | 0 | 0 |
+| Access, CLK to Q | 2.578 ns | 4.851 ns |
+| STROBE after the sense trip | 0.419 ns | 1.544 ns |
+| Precharge pulse less the bitline's restore time | 0.142 ns | 0.205 ns |
+| STROBE pulse less the latch's capture time | 0.311 ns | 0.509 ns |
+| Write window less the cell's write time | 2.650 ns | 9.430 ns |
+
+The planted fault `strobe_early` raises STROBE on the delayed clock without waiting for DONE. With it the march bench reads every 0 as a 1 (96 March C- failures over both modes, STROBE 1.20 ns ahead of the trip).
+
 The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). `make netlists` runs the flow once in `build/flow` and writes the routed block to SPICE with its clock tree, repair buffers and tie cells, and with the extracted wire capacitance of each net as one capacitor to VSS (`build/netlist/sequencer_routed.spice`). Every bench that simulates the sequencer, the column benches' strobe path among them, takes that netlist. The seq_flow bench judges the same run, and it fails if the RTL, a file of `flow/sequencer/` or the flow script has changed since the run was made, so you must run `make netlists` after such a change. The library leakage of the synthesised sequencer, the sum over its cells from the kit's Liberty at fast_1p32V_m40C, the only fast-process view, is 0.055 uA (0.148 uA at slow_1p08V_125C). That is beside the standby figure in the results, which leaves the sequencer out.
 
 ## Layout of the sources
@@ -131,9 +149,9 @@ The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). `make ne
 |---|---|
 | `cells/` | Leaf cells as xschem schematics: bitcell, precharge, write_driver, sense, predecoder, row_driver, replica |
 | `spice/` | Levels above the leaves: decoder (hand-written), the column as drawn and potbuf (typed out by `scripts/gen_netlists.py`) |
-| `rtl/` | Sequencer in SystemVerilog on sg13g2_stdcell, synthesised by `scripts/synth_sequencer.tcl` and written to SPICE by `scripts/sequencer_spice.py`, routed by the flow and written with its wiring by `scripts/routed_spice.py`; the real-number model |
+| `rtl/` | Sequencer in SystemVerilog on sg13g2_stdcell, synthesised by `scripts/synth_sequencer.tcl` and written to SPICE by `scripts/sequencer_spice.py`, routed by the flow and written with its wiring by `scripts/routed_spice.py`; the real-number model and the array model of the march bench |
 | `flow/` | The sequencer's OpenROAD flow configuration and constraints, run by `scripts/seq_flow.py` |
-| `benches/` | ngspice testbenches; the macro decks are typed out by `scripts/gen_benches.py`; the model's block decks in `benches/model/` |
+| `benches/` | ngspice testbenches; the macro decks are typed out by `scripts/gen_benches.py`; the model's block decks and the Icarus testbenches of the model and march benches in `benches/model/` |
 | `measure/` | Hold SNM and write margin measurement, with tests in `tests/` |
 | `signoff/` | Sign-off configuration, the specification's locked limits and the open items |
 | `doc/` | Design review, design notes, run records, bit-cell records and the column's picture |

@@ -103,3 +103,7 @@ After the fifth whole run, the `access_eco` deck at slow, 0 C that stops at 163 
 **The macro simulated the sequencer without its clock tree.** The benches took the synthesised netlist, in which one clock buffer drives every register, and no wire. They now take the routed block, with one capacitor to VSS for each net's extracted wire (coupling included, 153 fF of the 566 fF). The largest product of a net's wire resistance and capacitance is 5.8 ps, so the resistance is left out. The tree puts three buf_4 stages between the clock buffer and the arm flops and the delay cell that closes the precharge window (0.58 to 0.60 ns from CLK to the registers in the slow Liberty), and the read waits for them. The fast-mode read access at the slow corner went from 4.208 and 4.168 ns to 4.668 and 4.666 ns at 0 and 85 C, which leaves 0.33 ns of the 5 ns limit. The flow's hold repair also put 47 delay cells on the inputs, because their hold was constrained at 0 ns against the tree's 0.72 ns latency at the slow Liberty. The block then held 1,914 devices against 1,366, and one access run took about 55 % more CPU (run records, Routed sequencer). The inputs now must hold 0.8 ns after CLK rises, the least hold in 0.1 ns steps for which the repair placed no delay cell (two cells at 0.7 ns, 23 at 0.5 ns), and the pin notes say so.
 
 **The routed sequencer misses the kit deck's density rules.** Density minimums of 35 % Activ and 35 % on Metal1 to Metal5 apply to a whole chip. The 112 um block holds 14.8 % Activ and 8.5 to 21.9 % metal, and the stock fill reaches only TopMetal1 and TopMetal2, so the deck reports 7 density markers and nothing else. The row stays pending.
+
+**STA writes the sequencer's loop arcs as zero delay.** OpenSTA cuts one arc in each timing loop, and the self-timed pulses close such loops: STROBE clocks its own caught copy, and the write and read arms are cleared from their own windows. The SDF that it writes gives the cut arcs (u_strobe_gate A_N, u_arm_clear A, u_write_done A, u_write_end A0 and A1) a delay of 0, and with them the Icarus STROBE pulse was 0.50 ns at typ in fast mode against 0.62 ns in the transistor sequencer. The march bench times those arcs with `report_dcalc` and writes them into the SDF, which gives 0.63 ns. The reset test still runs with the cut arcs at zero.
+
+**The kit has no Liberty at the economy supply.** The march bench runs economy mode on the typical Liberty's delays times the ratio of the transistor sequencer's delays at 1.0 V and at 1.2 V, the mean over CLK to RWL_EN and the STROBE width (1.561 at typ). The economy write window then comes out at 9.98 ns against 9.02 ns in the transistor sequencer, because the hold chain's long delay cells slow less at 1.0 V than the gates and short delay cells of the two paths that set the ratio. The window is still 18 times the cell's write time at 1.0 V.

@@ -347,6 +347,22 @@ The replica-tap patch (`tests/faults/replica_tap.patch`) swaps the taps, so econ
 | slow | 0.3212 | 1.055 | 2.1831 | 5.1585, 6.5208 | not timed |
 | sf | 0.3654 | 0.6583 | 3.2108 | 4.3446, 5.0177 | not timed |
 
+## March bench
+
+`make march` on the work tree after 9942175, at the typical corner, simulated the block decks on the drawn column's extracted netlist and ran the sequencer RTL in Icarus. It took 147.7 CPU seconds by the shell's `time` (146.1 user, 1.6 system), of which 142.4 s were the block decks (the two sequencer decks 96.5 s) and 1.6 s synthesis, STA and Icarus. Every case read its data in both modes (README, Model and sequencer).
+
+| Block fit at typ | Fast mode, 1.2 V | Economy mode, 1.0 V |
+|---|---|---|
+| Bitline from 0 V to 90 % after PRE_B falls | 0.168 ns | 0.235 ns |
+| Replica bitline from 0 V to 90 % after RPRE_B falls | 0.215 ns | 0.374 ns |
+| RPRE_B falling to DONE falling | 0.620 ns | 0.898 ns |
+| RWL_EN to the selected RWL | 0.327 ns | 0.480 ns |
+| CLK to RWL_EN, RTL with SDF against the transistor sequencer | 0.760 and 0.750 ns | 1.160 and 1.157 ns |
+| STROBE width, the same | 0.630 and 0.621 ns | 0.980 and 0.979 ns |
+| Write word-line window, the same | 2.950 and 2.906 ns | 9.980 and 9.018 ns |
+
+`signoff sim signoff/potbuf.toml march --corner typ --samples 0` on a copy with `tests/faults/strobe_early.patch` applied and the sequencer netlist remade gave 96 March C- failures, 512 walking-ones failures and 64 write-then-read failures, with the earliest STROBE 1.196 ns ahead of the trip of a bitline reading 0. It took 150.9 CPU seconds.
+
 ## Other records
 
 The write margin by the pulsed method against a slow ramp at sf for one cell, and the off-current against channel length at the fast corner and 85 C, are in `doc/cell_records.md` (Pulse against ramp; Off-current against channel length).
