@@ -27,7 +27,7 @@ else
 $(error MODE must be fast or eco)
 endif
 
-.PHONY: all netlists sim mc test pytest signoff generated clean model march seq-reset seq-flow seq-leakage stoprate
+.PHONY: all netlists sim mc test pytest signoff generated clean model march seq-reset seq-flow seq-leakage stoprate datasheet
 
 all: netlists
 
@@ -136,3 +136,21 @@ column: netlists column-layout
 # redraw the committed picture of the column
 column-plot: $(COLUMN_GDS)
 	$(PYTHON) scripts/plot_column.py $(COLUMN_GDS) doc/column_layout.png
+
+# datasheet from the last sign-off runs, made first where missing, and its own sweeps; the
+# inputs' STA needs the routed sequencer that the macro run's seq_flow bench leaves in build/flow
+DATASHEET_JOBS ?= 2
+
+datasheet: netlists column-layout
+	@if [ ! -f build/signoff/column/report.json ]; then \
+	  echo "== signoff run signoff/column.toml"; \
+	  signoff run signoff/column.toml || echo "the column's run did not pass; the datasheet gives its verdict"; \
+	fi
+	@if [ ! -f build/signoff/potbuf/report.json ]; then \
+	  echo "== signoff run $(CONFIG)"; \
+	  signoff run $(CONFIG) || echo "the macro's run did not pass; the datasheet gives its verdict"; \
+	fi
+	@test -f build/flow/sta_slow.tcl || $(MAKE) seq-flow
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet.py sweeps -j $(DATASHEET_JOBS)
+	$(PYTHON) scripts/datasheet.py build

@@ -161,10 +161,15 @@ stands in ``signoff/pending``.
        CLK at ss, 1.08 V, 85 C).
      - moderate
      - Both arm flops take the latched request, so they agree with the
-       precharge window. The inputs must be stable 1.0 ns before CLK rises
+       precharge window. The inputs must be stable 1.4 ns before CLK rises
        (the full window needs 0.41 ns at ss, 1.08 V, 85 C), and the flow
-       checks the latched request's setup at the window gate. The economy
-       supply was not run for this case.
+       checks the latched request's setup at the window gate. The first
+       value, 1.0 ns, was not what the flow checked: its constraints let the
+       inputs arrive 2.0 ns after CLK, and with 1.0 ns the routed block
+       missed the window gate's check by 0.36 ns at the slow Liberty, under
+       the 1.0 ns allowance between opposite clock edges. The constraints
+       now take the setup of the pin notes. The economy supply was not run
+       for this case.
      - ``seq_flow`` (latched request setup check); README (Pins).
    * - Second review: the arm flops were cleared through the first reset
        delay stage, which takes 1.15 ns at ss, 0.95 V, 0 C, so a write
@@ -261,3 +266,20 @@ stands in ``signoff/pending``.
        than the latch's capture time.
      - ``march`` bench, rows ``logic_bench``, ``logic_walking`` and
        ``logic_write_read``, and the ``strobe_early`` fault.
+   * - The routed block's clock tree delays the input registers by 0.72 ns at
+       the slow Liberty, so with a hold of 0 ns at the inputs the flow put 47
+       delay cells on them, a third of the block's devices.
+     - moderate
+     - The inputs must hold 0.8 ns after CLK rises, the least hold in 0.1 ns
+       steps for which the flow places no delay cell on them, and the pin
+       notes say so.
+     - ``seq_flow`` (hold slack with the input hold); ``doc/run_records.md``
+       (Routed sequencer).
+   * - The standby row leaves out the sequencer, which draws 1.2 uA from VDDL
+       at ff, 85 C, 1.05 V in the standby run, more than the array.
+     - moderate
+     - None in the circuit yet. The datasheet and README give the
+       sequencer's current beside the standby figure, so a user can budget
+       the whole macro.
+     - ``standby`` bench (``idd_sequencer_ua``); datasheet.
+

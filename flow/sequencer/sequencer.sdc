@@ -59,12 +59,13 @@ set_clock_uncertainty -setup 1.0 -fall_from [get_clocks clk] -rise_to [get_clock
 # cover those crossings.
 set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks {done strobe}]
 
-# Inputs, from flops on the same clock. They must hold input_hold after CLK rises
-# (README, Pins), which covers the tree's latency to the registers (0.72 ns at the
-# slow Liberty), so the flow puts no delay cells on them.
+# Inputs, stable from input_setup before CLK rises until input_hold after it (README,
+# Pins). The hold covers the tree's latency to the registers (0.72 ns at the slow
+# Liberty), so the flow puts no delay cells on them.
+set input_setup 1.4
 set input_hold 0.8
 set data_inputs [get_ports {CEN WEN A[*] D[*] SPEED}]
-set_input_delay -clock clk -max 2.0 $data_inputs
+set_input_delay -clock clk -max [expr { $clk_period - $input_setup }] $data_inputs
 set_input_delay -clock clk -min $input_hold $data_inputs
 
 # RST_N rises while CLK is low (at least 4 ns after CLK rises at 40 % duty) and at

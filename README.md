@@ -86,7 +86,7 @@ A rising CLK edge registers the inputs. In a read, the precharge pulse ends, RWL
 | VDDL | supply | Sequencer standard cells, at the same voltage as VDD |
 | VSS | ground | Common ground |
 
-The sense latches power up in a random state, so Q is undefined until the first read. CEN, WEN, A, D and SPEED must be stable from at least 1.0 ns before CLK rises until 0.8 ns after it. The hold time covers the clock tree's latency to the input registers, so the block needs no delay cells on its inputs. With SPEED at 1 the clock may run at up to 100 MHz, and with SPEED at 0 at up to 40 MHz, because an economy-mode write holds its word line for up to 13 ns at the slow corner. Change the supply only while CEN is high. Slow the clock to 40 MHz and set SPEED to 0 before the supply falls below 1.08 V, and raise SPEED again only once the supply is back above 1.08 V.
+The sense latches power up in a random state, so Q is undefined until the first read. CEN, WEN, A, D and SPEED must be stable from at least 1.4 ns before CLK rises until 0.8 ns after it. The hold time covers the clock tree's latency to the input registers, so the block needs no delay cells on its inputs. With SPEED at 1 the clock may run at up to 100 MHz, and with SPEED at 0 at up to 40 MHz, because an economy-mode write holds its word line for up to 13 ns at the slow corner. Change the supply only while CEN is high. Slow the clock to 40 MHz and set SPEED to 0 before the supply falls below 1.08 V, and raise SPEED again only once the supply is back above 1.08 V.
 
 ## Getting started
 
@@ -109,6 +109,7 @@ Run the tests (the measurement scripts' tests, then `signoff run` on every confi
 | `make column` | Draws the column slice in Magic, checks the kit's LU.b and wide-metal spacing rules with the project's own script, and runs `signoff/column.toml` (KLayout DRC, netgen LVS, extraction and `column_rw` at every corner) |
 | `make model CORNER=slow` | Fits the real-number model from block decks and compares it with the transistor read path at one corner |
 | `make march` | Runs March C-, walking ones and a write followed by a read of each word, in both modes, on the sequencer RTL around the array model at the typical corner |
+| `make datasheet` | Builds `doc/datasheet.md` and its plots from the last sign-off runs (making them first where they are missing) and from runs of its own: read access against supply, standby current against temperature and the butterfly curve, about 71 CPU minutes beside the sign-off |
 | `make seq-reset` | Resets the sequencer RTL in Icarus with the kit's slow and fast cell delays and counts unknown outputs |
 | `make seq-flow` | Runs the sequencer through the kit's OpenROAD flow if the RTL or the flow configuration changed since the last run, then prints router and DRC violations and the worst slack |
 | `make seq-leakage` | Sums the sequencer's library leakage |
