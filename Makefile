@@ -93,7 +93,7 @@ seq-flow: $(FLOW_RECORD)
 	$(PYTHON) scripts/seq_flow.py --reuse
 
 seq-leakage: netlists
-	$(PYTHON) scripts/seq_leakage.py build/synth/sequencer.v
+	$(PYTHON) scripts/seq_leakage.py $(FLOW_RESULTS)/6_final.v
 
 # stop rate of the read path under one option set, outside CI
 STOP_TAG ?= project

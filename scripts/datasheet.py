@@ -364,6 +364,12 @@ def provenance(run_folder, bench):
         return "schematic"
     names = " and ".join(extracted)
     others = {name for name in re.findall(r"^\.subckt (\w+)", text, re.M) if not name.startswith("sg13g2_")}
+
+    # the routed sequencer is inlined in the deck, and only its clock tree names it
+    decks = sorted(folder.glob("*/run.sp"))
+    if decks and "clkbuf_" in decks[0].read_text(errors="replace"):
+        return (f"extracted {names} and the routed sequencer with its extracted wire capacitance, "
+                "other blocks from their schematics")
     if others - set(extracted):
         return f"extracted {names}, other blocks from their schematics"
     return f"extracted layout of the {names}"
@@ -892,8 +898,10 @@ class Document:
                          "Sign-off result"], rows), "")
         self.paragraph(
             "The macro is specified from 0 to 85 C. Every macro testbench simulates the drawn column as "
-            "Magic extracts it, with the sequencer, decoder, replica and the other leaf cells from their "
-            "schematics, and the cell testbenches simulate the bit cell's schematic. Each figure below says "
+            "Magic extracts it, with the sequencer as routed by the OpenROAD flow (its cells from the kit's "
+            "SPICE and one capacitor for each net's extracted wire) and the decoder, replica and the other "
+            "leaf cells from their schematics, and the cell testbenches simulate the bit cell's schematic. "
+            "Each figure below says "
             "which of these it comes from and names its run, and the runs are listed at the end.")
 
     def pins(self):
@@ -998,8 +1006,8 @@ class Document:
         self.add(*table(["Parameter", "Fast mode", "Economy mode", "From"], rows), "")
         self.paragraph(
             "The clock and input times marked tested are those that the testbenches ran with, so they are "
-            "tested values and not guaranteed limits. The testbenches simulate the synthesised sequencer, "
-            "while the STA times the routed one with its clock tree and hold buffers. The standard cells "
+            "tested values and not guaranteed limits. The testbenches and the STA both take the routed "
+            "sequencer with its clock tree. The standard cells "
             "have no Liberty view at the economy supply, so no setup, hold or recovery figure is "
             "characterised in economy mode. A negative hold figure means that an input may already change "
             "that long before CLK rises.")

@@ -231,6 +231,33 @@ The CPU of a run is the time between its command file and the last write of its 
 
 The flow itself takes 85 s of CPU (65 s user, 20 s system) and 69 s of wall time on its two cores, and the seq_flow bench's DRC and timing of that run 72 s. `make netlists` runs the flow once, and the bench judges that run, so a CI run runs it once.
 
+### Input hold and setup
+
+The hold repair above came from constraining the inputs' hold at 0 ns against the tree's latency. The flow was run again with the inputs' earliest arrival (`set_input_delay -min`) at several values, with `make seq-flow`:
+
+| Input hold | Delay cells on the inputs | Cells | Setup and hold slack (ns) |
+|---|---|---|---|
+| 0 ns | 47 (1 or 2 on every input, and 7 on inner nets) | 201 | 0.141, 0.2248 |
+| 0.5 ns | 23 (one on every input) | 177 | 0.1392, 0.2294 |
+| 0.7 ns | 2 (WEN and D13) | 156 | 0.1386, 0.1454 |
+| 0.8 ns | 0 | 154 | 0.1394, 0.2133 |
+
+The inputs now hold 0.8 ns after CLK. The constraints had let the inputs arrive 2.0 ns after CLK, which is not the 1.0 ns setup of the pin notes. Constrained to arrive 1.0 ns before CLK, the routed block missed the latched request's check at the window gate by 0.3635 ns at the slow Liberty and 0.153 ns at the fast one, under the 1.0 ns allowance between opposite clock edges. With 1.4 ns the worst setup slack is 0.0000 ns, on the request latch's time borrowing, and the routed netlist is the same as with the 2.0 ns arrival. The constraints and the pin notes now give 1.4 ns of setup and 0.8 ns of hold.
+
+With these constraints `signoff sim signoff/potbuf.toml access_fast --corner slow --samples 0 -j 2` gave 4.6664 ns at 0 C and 4.6506 ns at 85 C, with 13.8 CPU minutes for both runs by `time`.
+
+### CPU of the routed netlist
+
+The fast-mode reset deck (35 ns, `benches/reset_fast.sp` at the slow corner with RST_N left high after the first cycle) was run with plain ngspice three times side by side, on the run folder's deck with the sequencer subcircuit swapped, and `rusage all`:
+
+| Sequencer | Start | Time points | Iterations | Device load time, operating point and transient (s) |
+|---|---|---|---|---|
+| Synthesised | operating point | 689 | 3,215 | 47.7 and 94.0 |
+| Routed, input hold 0.8 ns | operating point | 801 | 3,908 | 88.8 and 102.3 |
+| Routed, input hold 0.8 ns | `uic`, from the initial conditions | 839 | 3,714 | none and 116.7 |
+
+Device loading takes more than 98 % of each run. The routed block adds 9 % to the transient and nearly doubles the operating point, whose dynamic gmin stepping is the largest fixed cost of a macro run. Starting the transient from the initial conditions (`uic`) gave the same figures (0 bit errors, 0 cells changed) in 61 % of the CPU. It is not used: every macro run would start from another numerical path, which needs its own stop-rate and whole-run checks, and nodes without an initial condition start at 0 V, so every decoder output and delay cell glitches at the first step while the cells' feedback is cut.
+
 ## Crossings
 
 Each block's shortest bench was run once at the crossings of the specified ranges, on the schematic with nominal devices (`signoff sim signoff/potbuf.toml BENCH --corner C --at ... --samples 0`, and `signoff/column.toml` for the drawn column on its extracted netlist), outside CI. Fast-mode benches run at 1.08 V and economy-mode benches at 0.95 V, the lowest supply of each mode. Every bench worked at every crossing, so no row was added.
