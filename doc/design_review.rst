@@ -83,9 +83,12 @@ stands in ``signoff/pending``.
        routed one, whose clock tree can delay the registers past the
        delayed clock and open a word line on a changing address.
      - serious
-     - The macro benches will take the sequencer from the routed netlist
-       once the flow is built.
-     - Not built yet, pending with the sequencer flow.
+     - Every bench that simulates the sequencer takes the flow's netlist,
+       with its clock tree, repair buffers and tie cells and one capacitor
+       for each net's extracted wire. The tree adds about 0.46 ns to the
+       fast-mode read at the slow corner.
+     - Every macro bench, the model's transistor reference and the column
+       benches' strobe path; ``doc/run_records.md`` (Routed sequencer).
    * - The standby fallback (bitlines floating in idle) saves nothing while
        the half-keeper still feeds the bitline, and a weaker keeper lets BL
        sag to mid-supply where 16 sense inverters conduct.
