@@ -352,6 +352,8 @@ def provenance(run_folder, bench):
         return "sequencer RTL with the kit's cell delays"
     if bench == "model":
         return "real-number model, against transistors with the extracted column"
+    if bench == "march":
+        return "sequencer RTL around the real-number array model, fitted to block runs on the extracted column"
     folder = Path(run_folder) / "spec" / bench
     cells = sorted(folder.glob("*/cells.spice")) if folder.is_dir() else []
     if not cells:
@@ -843,9 +845,10 @@ class Document:
 
     def row_sentence(self, name, digits, template):
         """A sentence on the value of a sign-off row, or one that says it is not characterised."""
-        value = self.row_short(self.potbuf, name, digits)
-        if value != NOT_CHARACTERISED:
-            return template.format(value)
+        row = self.potbuf.row(name)
+        if row is not None:
+            unit = f" {row['Unit']}" if row["Unit"] else ""
+            return template.format(value=f"{float(row['Worst']):.{digits}f}{unit}", where=row["Where"])
         about = self.potbuf.config["specs"][name].get("about", name)
         return f"The row '{about}' is {NOT_CHARACTERISED} in {relative(self.potbuf.folder)}."
 
@@ -1064,7 +1067,8 @@ class Document:
             "With the clock stopped and CEN high, the macro draws its standby current from VDD. The "
             "testbench holds all zeros, all ones and a checkerboard in turn, and the standby figure is the "
             "worst of the three. The sequencer's current from VDDL is shown beside it and is not part of "
-            f"the figure. {self.row_sentence('standby', 3, 'The sign-off row gives {}.')}")
+            "the figure. The sequencer draws more than the array when hot, so budget both. "
+            f"{self.row_sentence('standby', 3, 'The sign-off row gives {value} at {where}.')}")
         caption = (f"`standby`, {conditions(sweep.runs)}, commit {sweep.commit()}; "
                    f"{provenance(sweep.folder, 'standby')}.")
         plot_standby(points, self.limit("standby"), self.outputs["standby"], caption.replace("`", ""))
@@ -1126,7 +1130,7 @@ class Document:
             "Q and then QB through a switched resistor. The hold SNM is the side of the largest square in "
             "the smaller lobe. "
             + self.row_sentence("hold_snm", 1, "The sign-off row, mean minus 3 sigma of the mismatch samples at "
-                                "the worst corner, gives {}."))
+                                "the worst corner, gives {value} at {where}."))
         caption = (f"`hold_snm`, {conditions([bench_run])}, commit {sweep.commit()}; "
                    f"{provenance(sweep.folder, 'hold_snm')} of the bit cell. Hold SNM {snm_v * 1e3:.1f} mV.")
         plot_butterfly(curves, square, snm_v * 1e3, self.outputs["butterfly"], caption.replace("`", ""))
@@ -1200,20 +1204,29 @@ class Document:
         figure = NOT_CHARACTERISED if recovery is None else f"{recovery:.3f} ns at the slower Liberty corner"
         self.paragraph(
             "RST_N forces the phase outputs of the sequencer idle in stages, word lines first, and the input "
-            "registers clear at each CLK edge while RST_N is low. Release RST_N while CLK is low and early "
-            f"enough before the next rise for its recovery path ({figure}, see Timing). "
+            "registers clear at each CLK edge while RST_N is low. Release RST_N while CLK is low and at "
+            "least 1.0 ns before the next rise (1.5 ns below 1.08 V), which covers the recovery path of the "
+            f"routed sequencer ({figure}, see Timing). "
             + self.row_sentence("logic_reset", 0, "The reset test in Icarus, which resets the sequencer RTL from "
-                                "unknown states, during a write and during a read, left {} outputs unknown.")
-            + f" A reset during a write is {NOT_CHARACTERISED} at transistor level.")
+                                "unknown states, during a write and during a read, left {value} outputs unknown.")
+            + " " + self.row_sentence("reset_write_cells_fast", 0, "At transistor level, with RST_N asserted "
+                                      "inside a fast-mode write at the {where} corner, {value} cells of the other "
+                                      "words changed,")
+            + " " + self.row_sentence("reset_write_cells_eco", 0, "and {value} in economy mode.")
+            + " " + self.row_sentence("reset_recovery_fast", 0, "A read 1.0 ns after RST_N rose read {value} bits "
+                                      "wrong in fast mode,")
+            + " " + self.row_sentence("reset_recovery_eco", 0, "and a read 1.5 ns after it {value} in economy "
+                                      "mode."))
         self.add("### Clock stopped", "")
         self.paragraph(
             "You can stop the clock high or low after any cycle. With the clock stopped high after a read, "
             "the latches hold Q, and with the clock stopped high after a write, the write still ends on the "
             "sequencer's own timing. "
-            + self.row_sentence("clock_high_hold", 0, "The sign-off run lost {} bits of Q 5 us after a read.")
+            + self.row_sentence("clock_high_hold", 0, "At the {where} corner the sign-off run lost {value} bits "
+                                "of Q 5 us after a read.")
             + " " + self.row_sentence("write_high_idd", 3, "After a write the VDD current 20 us into the stop "
-                                      "was {},")
-            + " " + self.row_sentence("write_high_data", 0, "and {} bits of the word read back wrong."))
+                                      "was {value},")
+            + " " + self.row_sentence("write_high_data", 0, "and {value} bits of the word read back wrong."))
         self.add("### Power-up", "")
         self.paragraph(
             "The cells and the sense latches power up in a random state, so Q is undefined until the first "

@@ -142,7 +142,7 @@ The bench runs the model bench's block decks and one precharge deck (`benches/mo
 
 The planted fault `strobe_early` raises STROBE on the delayed clock without waiting for DONE. With it the march bench reads every 0 as a 1 (96 March C- failures over both modes, STROBE 1.20 ns ahead of the trip).
 
-The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). `make netlists` runs the flow once in `build/flow` and writes the routed block to SPICE with its clock tree, repair buffers and tie cells, and with the extracted wire capacitance of each net as one capacitor to VSS (`build/netlist/sequencer_routed.spice`). Every bench that simulates the sequencer, the column benches' strobe path among them, takes that netlist. The seq_flow bench judges the same run, and it fails if the RTL, a file of `flow/sequencer/` or the flow script has changed since the run was made, so you must run `make netlists` after such a change. The library leakage of the synthesised sequencer, the sum over its cells from the kit's Liberty at fast_1p32V_m40C, the only fast-process view, is 0.055 uA (0.148 uA at slow_1p08V_125C). That is beside the standby figure in the results, which leaves the sequencer out.
+The sequencer goes through the kit's OpenROAD flow (`flow/sequencer/`). `make netlists` runs the flow once in `build/flow` and writes the routed block to SPICE with its clock tree, repair buffers and tie cells, and with the extracted wire capacitance of each net as one capacitor to VSS (`build/netlist/sequencer_routed.spice`). Every bench that simulates the sequencer, the column benches' strobe path among them, takes that netlist. The seq_flow bench judges the same run, and it fails if the RTL, a file of `flow/sequencer/` or the flow script has changed since the run was made, so you must run `make netlists` after such a change. The library leakage of the routed sequencer, the sum over its cells from the kit's Liberty at fast_1p32V_m40C, the only fast-process view, is 0.066 uA (0.171 uA at slow_1p08V_125C). The Liberty has no hot fast view, and at transistor level the standby run draws 1.41 uA from VDDL at the fast corner, 85 C and 1.05 V, twice the array's 0.67 uA. The standby row of the results leaves the sequencer out, so budget both currents for the whole macro (datasheet, Standby current).
 
 ## Layout of the sources
 

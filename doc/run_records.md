@@ -18,6 +18,7 @@ Times per run are taken from the run folders that `signoff run` leaves in `build
 | 8 | b484540 (`bash .ci/run` on a clean clone, empty HOME) | 36 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | the same as run 7, figures equal to the printed digit; 222.4 CPU minutes by `times`, on 8 cores |
 | 9 | 9151c0d (`bash .ci/run` on a clean clone, empty HOME) | 46 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | the first whole run with the extracted column in the macro, the new precharge window, the self-timed write and its standby deck; every macro run reached its end, every row not pending was met, and the three planted faults (cut on WWL, SPEED_L reset, replica tap) were caught; open only March C- and the routed sequencer's density markers; read access 4.208 and 4.168 ns (fast mode, slow, 0 and 85 C) and 8.008 and 7.480 ns (economy); 257.8 CPU minutes by `times` (256.6 user, 1.2 system), on 8 cores |
 | 10 | 6872e54 (`bash .ci/run` on a clean clone, empty HOME) | 45 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | run 9's code with three refactors that leave every deck and netlist as they were (one subcircuit reader in the model fit, the kit cells' output pins named once, the reset release in the bench generator); the spec table equal to run 9's to the printed digit, the three planted faults caught; 257.2 CPU minutes by `times` (256.0 user, 1.2 system), on 8 cores |
+| 11 | 46bcb70 to fea5287 (`make signoff` in the work tree, while scripts/model_fit.py and scripts/march_bench.py took a refactor that leaves their output the same) | 85.6 min | column SIGNOFF PASS, potbuf SIGNOFF FAIL | the first whole run on the routed sequencer, with the reset, march and datasheet work; `sim_fast` at typ passed its 60-minute time-out after 51 CPU minutes, with the machine shared by the datasheet's sweeps (the time-out is now 90 minutes); every other row not pending was met; 4 of the 5 planted faults were caught, and `replica_tap_model` was not, as recorded below; 374.3 CPU minutes for `make signoff` alone by `time`, on 8 cores shared with about 85 CPU minutes of other runs |
 
 The causes and changes between the runs are in `doc/design_notes.md` (Sequencer and decoder; Whole-macro simulation).
 
@@ -389,6 +390,20 @@ The replica-tap patch (`tests/faults/replica_tap.patch`) swaps the taps, so econ
 | Write word-line window, the same | 2.950 and 2.906 ns | 9.980 and 9.018 ns |
 
 `signoff sim signoff/potbuf.toml march --corner typ --samples 0` on a copy with `tests/faults/strobe_early.patch` applied and the sequencer netlist remade gave 96 March C- failures, 512 walking-ones failures and 64 write-then-read failures, with the earliest STROBE 1.196 ns ahead of the trip of a bitline reading 0. It took 150.9 CPU seconds.
+
+## Model against the transistors
+
+The `model` bench of run 11, at every corner. The model's access time in each mode is set against its transistor reference, the read path of the routed sequencer, the decoder, the replica and one extracted column with the other columns' loads as capacitors. The bitline error is the model's word line to sense trip against the column's, and the strobe margin is the model's for a cell 3 sigma slow in read current, the worse of both modes.
+
+| Corner | Model, fast (ns) | Transistors, fast (ns) | Model, economy (ns) | Transistors, economy (ns) | Access error (%) | Bitline error (%) | Strobe margin (ns) |
+|---|---|---|---|---|---|---|---|
+| typ | 2.849 | 2.8602 | 5.277 | 5.2852 | 0.3902 | 2.6974 | 0.2943 |
+| slow | 4.637 | 4.6648 | 8.643 | 8.7352 | 1.0557 | 2.0812 | 0.3728 |
+| fast | 2.076 | 2.0632 | 3.680 | 3.6472 | 0.8983 | 3.7475 | 0.2490 |
+| sf | 3.766 | 3.8045 | 6.976 | 7.0210 | 1.0125 | 2.9233 | 0.3598 |
+| fs | 3.560 | 3.5844 | 5.547 | 5.5638 | 0.6809 | 1.3882 | 0.3137 |
+
+At the slow corner the reference's fast-mode read, 4.6648 ns, is within 2 ps of the whole macro's 4.6664 ns in `access_fast` at 0 C.
 
 ## Other records
 
