@@ -7,6 +7,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -21,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "sequencer" / "config.mk"
 SDC = ROOT / "flow" / "sequencer" / "sequencer.sdc"
 RTL = ROOT / "rtl" / "sequencer.sv"
+FRAME = ROOT / "scripts" / "fill_frame.py"
 RECORD = "flow_record.json"
 RESULTS = ["6_final.gds", "6_final.v", "6_final.spef", "6_final.odb"]
 LIBERTY = {
@@ -33,8 +35,15 @@ DATA_CHECKS = {
     "u_strobe_gate/B": "strobe width",
     "u_wwl_and/B": "write word line width",
 }
+KIT_FILL = {1: "Activ", 5: "GatPoly", 8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5"}
+FLOW_FILL = {126: "TopMetal1", 134: "TopMetal2"}
+FILLER_STEPS = ["Start filling ActGatP", "Start filling Metal", "Filling M1", "Filling M2", "Filling M3",
+                "Filling M4", "Filling M5", "Skip TopMetal fill"]
+FILLER_MACROS = ["sg13g2_filler_ActGatP.lym", "sg13g2_filler_Metal.lym"]
+DENSITY_LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CORES = 2
 FLOW_LIMIT = 1800
+FILL_LIMIT = 300
 DRC_LIMIT = 1200
 STA_LIMIT = 300
 
@@ -136,6 +145,51 @@ def drc_violations(run_dir):
             rules[category] = rules.get(category, 0) + 1
             total += 1
     return total, rules
+
+
+def filler_result(filler_log, strip_log):
+    """Fill shapes that the kit's filler added on each of its layers."""
+    missing = [step for step in FILLER_STEPS if step not in filler_log]
+    if missing:
+        raise FlowError("the filler's log lacks " + ", ".join(f"'{step}'" for step in missing))
+    counts = {}
+    for line in strip_log.splitlines():
+        if not line.startswith("fill "):
+            continue
+        match = re.fullmatch(r"fill (\d+)/22 before (\d+) after (\d+)", line.strip())
+        if not match:
+            raise FlowError(f"unreadable fill count: {line.strip()}")
+        layer, before, after = (int(value) for value in match.groups())
+        counts[layer] = (before, after)
+    added = {}
+    for layer, name in KIT_FILL.items():
+        before, after = counts.get(layer, (0, 0))
+        if after <= before:
+            raise FlowError(f"the filler added no {name} fill")
+        added[name] = after - before
+    for layer, name in FLOW_FILL.items():
+        if layer not in counts or counts[layer][0] != counts[layer][1] or counts[layer][0] == 0:
+            raise FlowError(f"the flow's {name} fill is missing or was changed by the filler")
+    return added
+
+
+def densities(text):
+    """Layer densities from the density table of the kit's deck, in percent."""
+    found = {}
+    for name, value, limits in re.findall(r"\b(\w+)\s+Density % =\s*(\S+)%\s+\[(.*?)\]", text):
+        try:
+            found[name] = (float(value), limits)
+        except ValueError:
+            raise FlowError(f"unreadable {name} density: {value}")
+    missing = [name for name in DENSITY_LAYERS if name not in found]
+    if missing:
+        raise FlowError("no density in the deck's log for " + ", ".join(missing))
+    return {name: found[name] for name in DENSITY_LAYERS}
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def connections(verilog):
@@ -260,7 +314,9 @@ def main():
     results = work / "results" / "ihp-sg13g2" / "sequencer" / "base"
     reports = work / "reports" / "ihp-sg13g2" / "sequencer" / "base"
     logs = work / "logs" / "ihp-sg13g2" / "sequencer" / "base"
-    drc_deck = pdk_root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    klayout_tech = pdk_root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+    drc_deck = klayout_tech / "drc" / "run_drc.py"
+    filler = klayout_tech / "scripts" / "filler.py"
 
     try:
         # Check the tools and inputs
@@ -269,8 +325,11 @@ def main():
                 raise FlowError(f"{tool} is not on the PATH")
         for path, what in [(flow_home / "Makefile", "flow Makefile"), (CONFIG, "flow configuration"),
                            (SDC, "constraints"), (RTL, "RTL"), (drc_deck, "kit DRC deck"),
-                           (python_exe, "Python with the klayout module")]:
+                           (python_exe, "Python with the klayout module"), (filler, "kit filler"),
+                           (FRAME, "seal frame script")]:
             require(path, what)
+        for macro in FILLER_MACROS:
+            require(klayout_tech / "macros" / macro, "kit filler macro")
         # Keep the delay cells and the drivers that the RTL places by name. The flops
         # and gates stay free, because the clock tree must reconnect the flops.
         keep = sorted(name for cell, name in INSTANCE.findall(RTL.read_text()) if KEPT_TYPES.match(cell))
@@ -320,8 +379,38 @@ def main():
         routed = route_violations(logs / "5_2_route.log", reports / "5_route_drc.rpt")
         print(f"{routed} violations left by the detailed router", flush=True)
 
-        # Run the kit's DRC deck on the routed GDS, one thread. The global density rules
+        # Fill Activ, GatPoly and Metal1 to Metal5 with the kit's filler, and leave the
+        # flow's own TopMetal1 and TopMetal2 fill as it is
+        print("filling the routed block with the kit's filler", flush=True)
+        cpu = children_cpu()
+        fill_dir = work / "fill"
+        shutil.rmtree(fill_dir, ignore_errors=True)
+        fill_dir.mkdir(parents=True)
+        routed_gds = results / "6_final.gds"
+        framed = fill_dir / "framed.gds"
+        framed_filled = fill_dir / "framed_filled.gds"
+        filled = fill_dir / "sequencer_filled.gds"
+
+        # The filler fills only the holes of an EdgeSeal ring, so the block gets a ring
+        # just outside its boundary for the fill and loses it again afterwards
+        run([python_exe, FRAME, "frame", routed_gds, framed], fill_dir / "frame.log", work, FILL_LIMIT)
+
+        # The filler finds its macros under $PDK_ROOT/$PDK, so PDK must name this kit
+        fill_env = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2")
+        run(["klayout", "-n", "sg13g2", "-zz", "-r", filler, "-rd", f"output_file={framed_filled}",
+             "-rd", "no_topmetal", framed], fill_dir / "filler.log", work, FILL_LIMIT, fill_env)
+        require(framed_filled, "filler output")
+        run([python_exe, FRAME, "strip", framed_filled, filled, routed_gds], fill_dir / "strip.log", work,
+            FILL_LIMIT)
+        require(filled, "filled GDS")
+        added = filler_result((fill_dir / "filler.log").read_text(errors="replace"),
+                              (fill_dir / "strip.log").read_text(errors="replace"))
+        print("  fill shapes added: " + ", ".join(f"{name} {count}" for name, count in added.items()))
+        print(f"  fill took {children_cpu() - cpu:.1f} s of CPU, filled layout in {filled}", flush=True)
+
+        # Run the kit's DRC deck on the filled GDS, one thread. The global density rules
         # run apart, so that their share of the count is seen; both parts are counted.
+        cpu = children_cpu()
         markers = {}
         for part, switch in [("rules", "--no_density"), ("density", "--density_only")]:
             print(f"running the kit's KLayout DRC deck, {part}", flush=True)
@@ -329,7 +418,7 @@ def main():
             shutil.rmtree(drc_dir, ignore_errors=True)
             drc_dir.mkdir(parents=True)
             try:
-                run([python_exe, drc_deck, f"--path={results / '6_final.gds'}", "--topcell=sequencer",
+                run([python_exe, drc_deck, f"--path={filled}", "--topcell=sequencer",
                      f"--run_dir={drc_dir}", "--mp=1", "--density_thr=1", switch],
                     work / f"drc_{part}.log", work, DRC_LIMIT)
             except FlowError as error:
@@ -340,8 +429,11 @@ def main():
             markers[part], rules = drc_violations(drc_dir)
             for rule, count in sorted(rules.items()):
                 print(f"  {rule}: {count}")
+        for name, (value, limits) in densities((work / "drc_density.log").read_text(errors="replace")).items():
+            print(f"  {name} density {value:.2f} % [{limits}]")
         print(f"{markers['rules']} DRC markers outside the density rules, {markers['density']} density markers",
               flush=True)
+        print(f"  DRC took {children_cpu() - cpu:.1f} s of CPU", flush=True)
 
         # Time each corner with only its own Liberty loaded
         timing = {}

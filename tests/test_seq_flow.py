@@ -129,3 +129,58 @@ def test_stale_or_altered_run_is_refused(flow_tree, change):
     with pytest.raises(seq_flow.FlowError) as error:
         seq_flow.check_record(work, results, setting)
     print(error.value)
+
+
+# Kit filler and the deck's density table
+
+def test_filler_output_is_read():
+    added = seq_flow.filler_result((CASES / "seq_flow_filler.log").read_text(),
+                                   (CASES / "seq_flow_fill_counts.log").read_text())
+    assert added == {"Activ": 223, "GatPoly": 223, "Metal1": 316, "Metal2": 510, "Metal3": 303,
+                     "Metal4": 319, "Metal5": 301}
+
+
+@pytest.mark.parametrize("change", ["no filler log", "metal step missing", "no counts", "garbled count",
+                                    "no activ fill", "top metal lost", "top metal refilled"])
+def test_garbled_or_missing_filler_output_fails(change):
+    filler_log = (CASES / "seq_flow_filler.log").read_text()
+    counts = (CASES / "seq_flow_fill_counts.log").read_text()
+    if change == "no filler log":
+        filler_log = ""
+    elif change == "metal step missing":
+        filler_log = filler_log.replace("Filling M3\n", "")
+    elif change == "no counts":
+        counts = ""
+    elif change == "garbled count":
+        counts = counts.replace("fill 8/22 before 0 after 316", "fill 8/22 before 0 after ?")
+    elif change == "no activ fill":
+        counts = counts.replace("fill 1/22 before 0 after 223", "fill 1/22 before 0 after 0")
+    elif change == "top metal lost":
+        counts = "\n".join(line for line in counts.splitlines() if not line.startswith("fill 126/"))
+    else:
+        counts = counts.replace("fill 134/22 before 42 after 42", "fill 134/22 before 42 after 80")
+    with pytest.raises(seq_flow.FlowError) as error:
+        seq_flow.filler_result(filler_log, counts)
+    print(error.value)
+
+
+def test_every_density_is_read():
+    found = seq_flow.densities((CASES / "seq_flow_density.log").read_text())
+    assert list(found) == seq_flow.DENSITY_LAYERS
+    assert found["Activ"][0] == pytest.approx(32.69)
+    assert found["Metal5"][0] == pytest.approx(34.99)
+    assert found["GatPoly"][1] == "Min = 15.00%"
+
+
+@pytest.mark.parametrize("change", ["missing layer", "garbled value", "empty log"])
+def test_missing_or_garbled_density_fails(change):
+    text = (CASES / "seq_flow_density.log").read_text()
+    if change == "missing layer":
+        text = "\n".join(line for line in text.splitlines() if "Metal3 " not in line)
+    elif change == "garbled value":
+        text = text.replace("Density % = 27.37%", "Density % = 27..37%")
+    else:
+        text = ""
+    with pytest.raises(seq_flow.FlowError) as error:
+        seq_flow.densities(text)
+    print(error.value)

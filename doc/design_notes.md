@@ -102,7 +102,9 @@ After the fifth whole run, the `access_eco` deck at slow, 0 C that stops at 163 
 
 **The macro simulated the sequencer without its clock tree.** The benches took the synthesised netlist, in which one clock buffer drives every register, and no wire. They now take the routed block, with one capacitor to VSS for each net's extracted wire (coupling included, 153 fF of the 566 fF). The largest product of a net's wire resistance and capacitance is 5.8 ps, so the resistance is left out. The tree puts three buf_4 stages between the clock buffer and the arm flops and the delay cell that closes the precharge window (0.58 to 0.60 ns from CLK to the registers in the slow Liberty), and the read waits for them. The fast-mode read access at the slow corner went from 4.208 and 4.168 ns to 4.668 and 4.666 ns at 0 and 85 C, which leaves 0.33 ns of the 5 ns limit. The flow's hold repair also put 47 delay cells on the inputs, because their hold was constrained at 0 ns against the tree's 0.72 ns latency at the slow Liberty. The block then held 1,914 devices against 1,366, and one access run took about 55 % more CPU (run records, Routed sequencer). The inputs now must hold 0.8 ns after CLK rises, the least hold in 0.1 ns steps for which the repair placed no delay cell (two cells at 0.7 ns, 23 at 0.5 ns), and the pin notes say so.
 
-**The routed sequencer misses the kit deck's density rules.** Density minimums of 35 % Activ and 35 % on Metal1 to Metal5 apply to a whole chip. The 112 um block holds 14.8 % Activ and 8.5 to 21.9 % metal, and the stock fill reaches only TopMetal1 and TopMetal2, so the deck reports 7 density markers and nothing else. The row stays pending.
+**The routed sequencer misses the kit deck's density rules.** The deck's minimum densities (35 % Activ, 15 % GatPoly and 35 % on Metal1 to Metal5) are meant for a whole chip, and it measures them over the whole block. The flow's own fill covers only the core on Metal2 to Metal5 and the top metals, so the routed block held 14.1 % Activ and 9.2 to 22.4 % on Metal1 to Metal5 and gave 7 density markers and nothing else. The seq_flow bench now fills Activ, GatPoly and Metal1 to Metal5 with the kit's filler, keeps the flow's TopMetal1 and TopMetal2 fill, and runs the whole deck on the filled copy (`build/flow/fill/sequencer_filled.gds`). The filler fills only inside an EdgeSeal ring, so the bench rings the block for it and takes the ring out again. With the filler's batch settings the block reaches 32.69 % Activ, 20.86 % GatPoly and 23.1 to 35.0 % metal, which leaves 6 markers (AFil.g, M1.j to M5.j). Fill squares 0.42 um apart would bring every metal layer to 42 to 55 %, but the kit's fixed Activ pattern cannot cover more than 46 % of the free margin around the core, so AFil.g stays in any case (run records, Fill of the routed block). The bench keeps the filler as the kit ships it, and the row stays pending.
+
+The routed netlist is extracted from the flow's SPEF before the kit's fill, so no simulation of the macro includes that fill's capacitance. The filler keeps its squares at least 0.42 um from drawn metal, which by the kit's Magic sidewall figure on Metal2 (40.98 aF/um over a spacing less 0.033 um) is at most 0.21 fF per um of wire with fill along both sides. In the filled layout the largest case is D[4], whose 29 um of Metal2 from the core to the top edge meets fill beside it for 7 um and below and above it on Metal1 and Metal3, about 0.7 fF if the floating squares were tied to ground, against its 2.74 fF of extracted wire.
 
 **STA writes the sequencer's loop arcs as zero delay.** OpenSTA cuts one arc in each timing loop, and the self-timed pulses close such loops: STROBE clocks its own caught copy, and the write and read arms are cleared from their own windows. The SDF that it writes gives the cut arcs (u_strobe_gate A_N, u_arm_clear A, u_write_done A, u_write_end A0 and A1) a delay of 0, and with them the Icarus STROBE pulse was 0.50 ns at typ in fast mode against 0.62 ns in the transistor sequencer. The march bench times those arcs with `report_dcalc` and writes them into the SDF, which gives 0.63 ns. The reset test still runs with the cut arcs at zero.
 

@@ -259,6 +259,34 @@ The fast-mode reset deck (35 ns, `benches/reset_fast.sp` at the slow corner with
 
 Device loading takes more than 98 % of each run. The routed block adds 9 % to the transient and nearly doubles the operating point, whose dynamic gmin stepping is the largest fixed cost of a macro run. Starting the transient from the initial conditions (`uic`) gave the same figures (0 bit errors, 0 cells changed) in 61 % of the CPU. It is not used: every macro run would start from another numerical path, which needs its own stop-rate and whole-run checks, and nodes without an initial condition start at 0 V, so every decoder output and delay cell glitches at the first step while the cells' feedback is cut.
 
+### Fill of the routed block
+
+The seq_flow bench fills the routed layout with the kit's filler before the DRC (design notes, Routed sequencer and density). These runs are on the RTL and flow configuration of commit d40ebe3 (setup slack 0.0000 ns, hold slack 0.2133 ns, 154 cells, 0 router violations). The deck measures density over the whole block, 117.72 um square (13,858 um^2), with the kit's limits of 35 to 55 % Activ, at least 15 % GatPoly and 35 to 60 % on Metal1 to Metal5.
+
+| Layer | Routed block | Attempt 1 | Attempt 2 |
+|---|---|---|---|
+| Activ | 14.09 % | 32.69 % | 32.69 % |
+| GatPoly | 9.59 % | 20.86 % | 20.86 % |
+| Metal1 | 13.56 % | 27.37 % | 42.29 % |
+| Metal2 | 9.18 % | 23.09 % | 43.13 % |
+| Metal3 | 12.22 % | 24.36 % | 45.36 % |
+| Metal4 | 20.43 % | 34.75 % | 55.04 % |
+| Metal5 | 22.42 % | 34.99 % | 54.42 % |
+| TopMetal1 | 33.93 % | 33.93 % | 33.93 % |
+| TopMetal2 | 34.41 % | 34.41 % | 34.41 % |
+| Density markers | 7 (AFil.g, GFil.g, M1.j to M5.j) | 6 (AFil.g, M1.j to M5.j) | 1 (AFil.g) |
+| Other markers | 0 | 0 | 0 |
+
+| Attempt | What was run | Result |
+|---|---|---|
+| 1 | `make seq-flow`: the kit's `filler.py` with `-rd no_topmetal` on the block inside a 1 um EdgeSeal ring, with the Metal macro's batch spacing (1.5 um between fill squares on Metal1 and Metal2, 2.0 um on Metal3 to Metal5) | 6 markers |
+| 2 | The same, with the Metal macro's spacing set to 0.42 um on every layer, the least that its option dialog accepts, in a copy of the macro with only those five defaults changed | 1 marker, Activ at 32.69 % |
+| 3 | The Activ and GatPoly macro alone, with the ring's hole moved inward from the block's lower left corner by 0 to 4 um in 1 um steps in x and y (25 runs) | Activ 28.94 to 32.69 %, the highest with the hole on the block's boundary |
+
+The Activ fill is a fixed 3.4 um square on a 5 um grid that is anchored at the origin, so moving the fill area only loses rows of squares. It covers at most 46 % of the area that it may use, which is the 18 um margin between the core and the block's edge, since the well edges of the rows and the cells leave no room inside the core. The kit's filler therefore cannot bring this block to 35 % Activ, and no further attempt was made.
+
+In two runs of `make seq-flow` with attempt 1, on the shared machine, the fill took 3.5 and 6.0 s of CPU and both parts of the DRC 74.6 and 87.1 s. The unfilled layout took 73.7 s in the DRC in a separate run, so the fill adds a few seconds to the bench, within the spread between runs.
+
 ## Crossings
 
 Each block's shortest bench was run once at the crossings of the specified ranges, on the schematic with nominal devices (`signoff sim signoff/potbuf.toml BENCH --corner C --at ... --samples 0`, and `signoff/column.toml` for the drawn column on its extracted netlist), outside CI. Fast-mode benches run at 1.08 V and economy-mode benches at 0.95 V, the lowest supply of each mode. Every bench worked at every crossing, so no row was added.
