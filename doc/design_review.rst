@@ -224,7 +224,9 @@ stands in ``signoff/pending``.
        the economy decks' idle stretches at the 0.1 ns step are named there
        as the next cuts; each changes the numerical path and needs its own
        stop-rate and whole-run check.
-     - ``doc/run_records.md`` (The CI budget; CPU time of run 9). Not met.
+     - ``doc/run_records.md`` (The CI budget; CPU time of run 9; CPU time of
+       run 12; Budget after the routed sequencer). Not met: run 12 took
+       369.8 CPU minutes.
    * - The model's access check cannot see the bitline, because the read
        access runs through the replica.
      - serious

@@ -34,36 +34,44 @@ The bitlines float while the macro is idle, so a cell leaks only into its own bi
 
 ## Results
 
-The table is the spec table of the CI run on commit 9151c0d (`bash .ci/run` on a clean clone with an empty HOME, 46 minutes and 257.8 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 9, and the same to the printed digit in run 10 on 6872e54), copied from `build/signoff/potbuf/spec/table.md` of that run. Every macro bench, the column strobe benches and the model's transistor reference simulate the drawn column as Magic extracts it, with the sequencer netlist, the decoder, the replica and the leaf cells outside the column from their schematics, so the sign-off command labels those rows "met on the schematic". The two read access rows and the three model rows are therefore taken on the extracted column. The column's own configuration (`signoff/column.toml`) ended in SIGNOFF PASS in the same run, and the three planted faults of the macro configuration were caught. The last ten rows are the project's own. The March C- bench was built after that run, so its row reads "not measured" here (see Model and sequencer for its figures). The routed sequencer misses the kit deck's density rules, which apply to a whole chip, and stands in `signoff/pending`. The sequencer's library leakage, reported beside the standby figure, is 0.055 uA (see Model and sequencer).
+The table is the spec table of the CI run on commit fea5287 (`bash .ci/run` on a clean clone with an empty HOME, 75 minutes and 369.8 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 12), copied from `build/signoff/potbuf/spec/table.md` of that run. Every macro bench, the column strobe benches and the model's transistor reference simulate the drawn column as Magic extracts it and the sequencer as the OpenROAD flow routes it, with one capacitor for each net's extracted wire, while the decoder, the replica and the leaf cells outside the column come from their schematics. The sign-off command labels those rows "met on the schematic". The column's own configuration (`signoff/column.toml`) ended in SIGNOFF PASS in the same run, and 4 of the 5 planted faults of the macro configuration were caught. The fifth, the replica-tap fault aimed at the model's strobe margin, is a listed miss in `signoff/pending`, because swapping the taps leaves that margin positive. The routed sequencer misses the kit deck's density rules, which apply to a whole chip. That row is in `signoff/pending` too: the seq_flow bench now fills the block with the kit's filler, which leaves 6 markers (the run below, made before the fill, shows 7). The standby row leaves out the sequencer, which draws 1.41 uA from VDDL at the fast corner, 85 C and 1.05 V. The last 18 rows are the project's own. The [datasheet](doc/datasheet.md) gives the same run's figures with the timing, the supplies and the plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole macro, fast mode, checkerboard and inverse over every address, typical corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Whole macro writes and reads a pattern, fast mode, every corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Whole macro writes and reads a pattern, economy mode at vdd_eco, every corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Read access, clock edge to latched data, fast mode, slow corner, 1.08 V, extracted column | at most 5 | 4.2077 | ns | slow temp=0 | 4.1684 | 4.2077 | met on the schematic |
-| Read access, clock edge to latched data, economy mode, slow corner, 0.95 V, extracted column | at most 12 | 8.0079 | ns | slow temp=0 | 7.4799 | 8.0079 | met on the schematic |
+| Read access, clock edge to latched data, fast mode, slow corner, 1.08 V, extracted column | at most 5 | 4.6664 | ns | slow temp=0 | 4.6506 | 4.6664 | met on the schematic |
+| Read access, clock edge to latched data, economy mode, slow corner, 0.95 V, extracted column | at most 12 | 8.7624 | ns | slow temp=0 | 8.1703 | 8.7624 | met on the schematic |
 | Hold SNM at 0.95 V, mean minus 3 sigma, worst corner | at least 100 | 279.46 | mV | fast vdd=0.95, 3sigma of 30 samples | 279.46 | 433.44 | met on the schematic |
 | Write margin at 1.08 V, mean minus 3 sigma, worst corner | at least 60 | 76.94 | mV | slow vdd=1.08, 3sigma of 30 samples | 76.94 | 451.42 | met on the schematic |
 | Standby current of the macro without its sequencer, fast corner, 85 C, 1.05 V | at most 1 | 0.67151 | uA | fast vdd=1.05 | 0.67151 | 0.67151 | met on the schematic |
-| Read energy per word without the sequencer, typical corner, 1.2 V | at most 3 | 1.6945 | pJ | typ | 1.6945 | 1.6945 | met on the schematic |
+| Read energy per word without the sequencer, typical corner, 1.2 V | at most 3 | 1.7073 | pJ | typ | 1.7073 | 1.7073 | met on the schematic |
 | Economy-mode write margin at 0.95 V, mean minus 3 sigma, worst corner | at least 30 | 47.657 | mV | slow vdd=0.95, 3sigma of 30 samples | 47.657 | 436.12 | met on the schematic (stretch) |
-| Real-number model against the extracted column's read access time, worse of both modes | at most 15 | 1.0878 | % | fast | 0.15 | 1.0878 | met on the schematic |
-| Sequencer RTL around the real-number model, March C- over every address in both modes | at most 0 |  |  |  |  |  | not measured |
+| Real-number model against the extracted column's read access time, worse of both modes | at most 15 | 1.0557 | % | slow | 0.3902 | 1.0557 | met on the schematic |
+| Sequencer RTL around the real-number model, March C- over every address in both modes | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Sequencer reset test in Icarus, outputs left unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer through the kit's OpenROAD flow, router violations | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer routed layout, violations of the kit's KLayout DRC deck | at most 0 | 7 |  | typ | 7 | 7 | missed |
-| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.141 | ns | typ | 0.141 | 0.141 | met |
-| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2248 | ns | typ | 0.2248 | 0.2248 | met |
-| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, fast mode, mean minus 3 sigma | at least 0 | 0.32738 | ns | fast, 3sigma of 10 samples | 0.32738 | 1.0963 | met on the schematic |
-| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, economy mode at vdd_eco, mean minus 3 sigma | at least 0 | 0.98996 | ns | fast, 3sigma of 10 samples | 0.98996 | 3.5888 | met on the schematic |
+| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 | 0 | ns | typ | 0 | 0 | met |
+| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2133 | ns | typ | 0.2133 | 0.2133 | met |
+| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, fast mode, mean minus 3 sigma | at least 0 | 0.34264 | ns | fast, 3sigma of 10 samples | 0.34264 | 1.1232 | met on the schematic |
+| STROBE rise after the sense trip of a bitline reading 0, one column with its replica, economy mode at vdd_eco, mean minus 3 sigma | at least 0 | 1.0157 | ns | fast, 3sigma of 10 samples | 1.0157 | 3.6184 | met on the schematic |
 | One column reads its 0 correctly in every mismatch sample, fast mode | at most 0 | 0 |  | typ sample 1 | 0 | 0 | met on the schematic |
 | One column reads its 0 correctly in every mismatch sample, economy mode at vdd_eco | at most 0 | 0 |  | typ sample 1 | 0 | 0 | met on the schematic |
 | Q bits lost 5 us after a read of zeros with the clock stopped high, fast corner, 1.05 V | at most 0 | 0 |  | fast vdd=1.05 | 0 | 0 | met on the schematic |
 | VDD current 20 us into a clock stopped high after a fast-mode write, cells at 0, fast corner, 1.05 V | at most 1 | 0.69689 | uA | fast vdd=1.05 | 0.69689 | 0.69689 | met on the schematic |
 | Bits of the written word read back wrong after the clock was stopped high for 20 us, fast corner, 1.05 V | at most 0 | 0 |  | fast vdd=1.05 | 0 | 0 | met on the schematic |
-| Real-number model against the column, word line to sense trip of a bitline reading 0, worse of both modes | at most 15 | 3.21 | % | sf | 1.819 | 3.21 | met on the schematic |
-| Real-number model, STROBE after the sense trip for a cell 3 sigma slow in read current, worse of both modes | at least 0 | 0.2296 | ns | fast | 0.2296 | 0.3379 | met on the schematic |
+| Real-number model against the column, word line to sense trip of a bitline reading 0, worse of both modes | at most 15 | 3.7475 | % | fast | 1.3882 | 3.7475 | met on the schematic |
+| Real-number model, STROBE after the sense trip for a cell 3 sigma slow in read current, worse of both modes | at least 0 | 0.249 | ns | fast | 0.249 | 0.3728 | met on the schematic |
+| Cells of the other words changed by RST_N asserted during a fast-mode write, slow corner, 1.08 V | at most 0 | 0 |  | slow | 0 | 0 | met on the schematic |
+| Bits read wrong by a read whose clock edge comes 1.0 ns after RST_N rises, fast mode, slow corner, 1.08 V | at most 0 | 0 |  | slow | 0 | 0 | met on the schematic |
+| RST_N of the fast-mode reset run falls while the written word's WWL is high and WWLB low | at least 1 | 1 |  | slow | 1 | 1 | met on the schematic |
+| Cells of the other words changed by RST_N asserted during an economy-mode write, slow corner, 0.95 V | at most 0 | 0 |  | slow | 0 | 0 | met on the schematic |
+| Bits read wrong by a read whose clock edge comes 1.5 ns after RST_N rises, economy mode, slow corner, 0.95 V | at most 0 | 0 |  | slow | 0 | 0 | met on the schematic |
+| RST_N of the economy-mode reset run falls while the written word's WWL is high and WWLB low | at least 1 | 1 |  | slow | 1 | 1 | met on the schematic |
+| Sequencer RTL around the real-number model, walking ones over every word in both modes | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Sequencer RTL around the real-number model, every word read in the cycle after its write, both modes | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Write margin at 1.08 V with nominal devices, every corner | at least 60 | 133.95 | mV | slow vdd=1.08 | 133.95 | 392.69 | met on the schematic |
 
 ## Operation
@@ -96,7 +104,7 @@ Run the whole macro in fast mode at the typical corner:
 
     bash scripts/setup.sh && make sim
 
-It writes the checkerboard and its inverse to all 16 words and reads them back, and prints the bit errors. It takes about 40 CPU minutes (run 9).
+It writes the checkerboard and its inverse to all 16 words and reads them back, and prints the bit errors. It takes about 54 CPU minutes (run 12).
 
 Run the tests (the measurement scripts' tests, then `signoff run` on every configuration in `signoff/`, then the list of open items):
 

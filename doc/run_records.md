@@ -19,6 +19,7 @@ Times per run are taken from the run folders that `signoff run` leaves in `build
 | 9 | 9151c0d (`bash .ci/run` on a clean clone, empty HOME) | 46 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | the first whole run with the extracted column in the macro, the new precharge window, the self-timed write and its standby deck; every macro run reached its end, every row not pending was met, and the three planted faults (cut on WWL, SPEED_L reset, replica tap) were caught; open only March C- and the routed sequencer's density markers; read access 4.208 and 4.168 ns (fast mode, slow, 0 and 85 C) and 8.008 and 7.480 ns (economy); 257.8 CPU minutes by `times` (256.6 user, 1.2 system), on 8 cores |
 | 10 | 6872e54 (`bash .ci/run` on a clean clone, empty HOME) | 45 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | run 9's code with three refactors that leave every deck and netlist as they were (one subcircuit reader in the model fit, the kit cells' output pins named once, the reset release in the bench generator); the spec table equal to run 9's to the printed digit, the three planted faults caught; 257.2 CPU minutes by `times` (256.0 user, 1.2 system), on 8 cores |
 | 11 | 46bcb70 to fea5287 (`make signoff` in the work tree, while scripts/model_fit.py and scripts/march_bench.py took a refactor that leaves their output the same) | 85.6 min | column SIGNOFF PASS, potbuf SIGNOFF FAIL | the first whole run on the routed sequencer, with the reset, march and datasheet work; `sim_fast` at typ passed its 60-minute time-out after 51 CPU minutes, with the machine shared by the datasheet's sweeps (the time-out is now 90 minutes); every other row not pending was met; 4 of the 5 planted faults were caught, and `replica_tap_model` was not, as recorded below; 374.3 CPU minutes for `make signoff` alone by `time`, on 8 cores shared with about 85 CPU minutes of other runs |
+| 12 | fea5287 (`bash .ci/run` on a clean clone, empty HOME) | 75 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | the spec table equal to run 11's to the printed digit, with `sim_fast` now finished (0 bit errors, 14,967 time points, 54 minutes); open only the density markers of the routed sequencer and the `replica_tap_model` fault, both in `signoff/pending`; 4 of 5 planted faults caught; 369.8 CPU minutes by `times` (368.0 user, 1.8 system), on 8 cores that also carried about 15 CPU minutes of the sequencer's fill work and one flow run |
 
 The causes and changes between the runs are in `doc/design_notes.md` (Sequencer and decoder; Whole-macro simulation).
 
@@ -70,6 +71,30 @@ Elapsed minutes of all runs of each bench in run 9, summed from its run folders 
 | planted faults (wall time, up to eight runs at a time) | 3 | 5.7 | 0.5 |
 
 The replica-tap fault reruns `read_fast`, two whole-macro access runs of about 5 minutes each, so the faults took about 11 CPU minutes. Against the cuts of the next section, the whole-macro runs grew by 13 to 16 % with the extracted column (12,496 capacitors in the 16 columns) and the longer sequencer (about 100 more transistors).
+
+## CPU time of run 12
+
+Elapsed minutes of all runs of each bench in run 12, summed from its run folders as for run 9. Up to eight runs went at a time on the 8 cores, with a little other work beside them, so the figures stand for CPU minutes to within a few per cent.
+
+| Bench | Runs | Minutes | Run 9 |
+|---|---|---|---|
+| pattern_eco | 5 | 99.9 | 70.1 |
+| pattern_fast | 5 | 82.8 | 58.0 |
+| sim_fast | 1 | 54.0 | 40.3 |
+| write_margin | 610 | 23.2 | 21.5 |
+| model | 5 | 21.7 | 14.5 |
+| access_eco | 2 | 16.2 | 12.2 |
+| access_fast | 2 | 15.1 | 9.3 |
+| standby | 1 | 7.8 | 5.9 |
+| energy | 1 | 5.9 | 4.5 |
+| reset_eco and reset_fast | 2 | 7.6 | not built |
+| standby_write_high | 1 | 3.9 | 3.4 |
+| column_eco and column_fast | 100 | 6.6 | 6.1 |
+| march | 1 | 2.5 | not built |
+| hold_snm, seq_flow, seq_reset | 302 | 2.1 | 2.4 |
+| planted faults: replica_tap_model, replica_tap, strobe_early, cut_on_wwl, speed_l_reset | | 34.9, 17.5, 2.1, 0.7, 0.0 | about 11 |
+
+`sim_fast` sets the wall time: it took 54 minutes, and the faults, which start when the rows are done, took 19 more, mostly the model bench at five corners one after the other for `replica_tap_model`. The macro runs grew by 25 to 45 % against run 9, because they now simulate the routed sequencer: 154 cells and 179 wire capacitors against 111 cells, whose operating point takes nearly twice as long (Routed sequencer, CPU of the routed netlist). The new benches and faults added about 50 minutes.
 
 ## CPU time of each bench
 
@@ -161,6 +186,10 @@ The cuts bring the run to about 217 CPU minutes, still 8 % over the budget of 20
 The model bench was left as it is. Its sequencer deck cannot serve both modes, because each mode's sequencer timing is taken at its own supply (at typ, CLK to RWL_EN is 1.276 ns at 1.2 V and 1.845 ns at 1.0 V), and both sequencer decks together take 70 s of its 196 s at typ.
 
 The operating point is the largest fixed cost left. Every whole-macro run starts with 50 to 70 s of dynamic gmin stepping (measured at fast and typ on the `pattern_fast` deck stopped at 0.1 ns), 19 operating points in a whole run. `.option noopiter` gave the same point in the same time, and `gminsteps=10` failed over to source stepping and took 85 s. With a `.nodeset` of every node from that same point, Newton converged directly in 11.6 s to within 0.72 mV of it, while a `.nodeset` of the block nets alone converged in 33 s to another valid state of the unreset registers. A nodeset for every corner would save roughly 15 minutes a run. It is not made, because every macro run would then start from another numerical path, which needs its own stop-rate and whole-run check.
+
+### Budget after the routed sequencer
+
+Run 12 took 369.8 CPU minutes, 85 % over the budget of 200. It took 75 minutes on 8 cores and would take about 185 minutes on 2, past the 120-minute limit of a CI run. The whole-macro rows alone need more than the budget: the locked rows run `sim_fast` once, `pattern_fast` and `pattern_eco` at five corners, `access_fast` and `access_eco` at two temperatures, `standby` and `energy` once, 280 CPU minutes in run 12 at the 0.1 ns step cap that the stop rate requires. Two cuts are measured and not made. Starting each macro run from its initial conditions (`uic`) in place of the operating point saved 39 % of a short deck's CPU (CPU of the routed netlist), about 35 minutes over a whole run, and needs a stop-rate test and two whole runs, with a check that no cell is disturbed at the first step. The replica-tap fault on the model reruns the model bench at five corners (34.9 minutes) for a known miss. Neither brings the run near 200 CPU minutes, so the budget would need fewer or shorter whole-macro runs than the locked rows ask for.
 
 ## Stop rate
 
