@@ -117,7 +117,7 @@ Run the tests (the measurement scripts' tests, then `signoff run` on every confi
 | `make column` | Draws the column slice in Magic, checks the kit's LU.b and wide-metal spacing rules with the project's own script, and runs `signoff/column.toml` (KLayout DRC, netgen LVS, extraction and `column_rw` at every corner) |
 | `make model CORNER=slow` | Fits the real-number model from block decks and compares it with the transistor read path at one corner |
 | `make march` | Runs March C-, walking ones and a write followed by a read of each word, in both modes, on the sequencer RTL around the array model at the typical corner |
-| `make datasheet` | Builds `doc/datasheet.md` and its plots from the last sign-off runs (making them first where they are missing) and from runs of its own: read access against supply, standby current against temperature and the butterfly curve, about 71 CPU minutes beside the sign-off |
+| `make datasheet` | Builds `doc/datasheet.md` and its plots from the last sign-off runs (making them first where they are missing) and from runs of its own: read access against supply, standby current against temperature and the butterfly curve, about 85 CPU minutes beside the sign-off (the runs listed at the end of the datasheet) |
 | `make seq-reset` | Resets the sequencer RTL in Icarus with the kit's slow and fast cell delays and counts unknown outputs |
 | `make seq-flow` | Runs the sequencer through the kit's OpenROAD flow if the RTL or the flow configuration changed since the last run, fills the routed layout with the kit's filler, then prints router and DRC violations, the layer densities and the worst slack |
 | `make seq-leakage` | Sums the sequencer's library leakage |
