@@ -62,6 +62,9 @@ class Run:
     clock_stops_high: bool = False
     memory: dict = field(default_factory=dict)
 
+    # no cycle is cut short by RST_N
+    interrupted = -1
+
     def rise(self, index):
         # The operating point starts every node settled, so the first edge comes half a
         # period in. A longer lead only costs time points.
@@ -180,7 +183,7 @@ def stimulus(run):
         if index == last_reset:
             # release reset while the clock is low
             waves.set("RST_N", rise + run.high(index) + low_ns / 2, 1)
-        if isinstance(run, ResetRun) and index == run.interrupted:
+        if index == run.interrupted:
             fall, release = run.reset_pulse()
             waves.set("RST_N", fall, 0)
             waves.set("RST_N", release, 1)
@@ -193,7 +196,7 @@ def expected_reads(run):
     memory = dict(run.memory)
     reads = []
     for index, cycle in enumerate(run.cycles):
-        if isinstance(run, ResetRun) and index == run.interrupted:
+        if index == run.interrupted:
             memory.pop(cycle.address, None)
         elif cycle.kind == "write":
             memory[cycle.address] = cycle.data

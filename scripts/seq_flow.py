@@ -94,14 +94,14 @@ def write_record(work, results, inputs, setting):
     (work / RECORD).write_text(json.dumps(record, indent=2) + "\n")
 
 
-def check_record(work, results, setting):
+def check_record(work, results, inputs, setting):
     """Refuse results that do not come from the current RTL and flow configuration."""
     path = work / RECORD
     if not path.is_file():
         raise FlowError(f"no {RECORD} in {work}, so the results there are of no known run; run make netlists")
     try:
         record = json.loads(path.read_text())
-        stale = [name for name, value in flow_inputs().items() if record["inputs"].get(name) != value]
+        stale = [name for name, value in inputs.items() if record["inputs"].get(name) != value]
         stale += [name for name in record["inputs"] if not (ROOT / name).is_file()]
         stale += [f"setting {key}" for key, value in setting.items() if record["setting"].get(key) != value]
         changed = [name for name in RESULTS if record["results"].get(name) != digest(results / name)]
@@ -356,7 +356,7 @@ def main():
 
         # Record the inputs of a new run, or check that the last run had the current ones
         if args.reuse:
-            check_record(work, results, setting)
+            check_record(work, results, inputs, setting)
             print(f"reusing the flow run in {work}, made from the current RTL and configuration", flush=True)
         else:
             write_record(work, results, inputs, setting)

@@ -103,7 +103,7 @@ def test_record_of_the_current_inputs_is_accepted(flow_tree):
     print(sorted(seq_flow.flow_inputs()))
     assert sorted(seq_flow.flow_inputs()) == ["flow/config.mk", "flow/sequencer.sdc", "rtl/sequencer.sv",
                                               "scripts/seq_flow.py"]
-    seq_flow.check_record(work, results, setting)
+    seq_flow.check_record(work, results, seq_flow.flow_inputs(), setting)
 
 
 @pytest.mark.parametrize("change", ["rtl", "constraints", "new file", "removed file", "setting", "result",
@@ -127,7 +127,7 @@ def test_stale_or_altered_run_is_refused(flow_tree, change):
     else:
         (work / seq_flow.RECORD).write_text("{\"inputs\": [")
     with pytest.raises(seq_flow.FlowError) as error:
-        seq_flow.check_record(work, results, setting)
+        seq_flow.check_record(work, results, seq_flow.flow_inputs(), setting)
     print(error.value)
 
 

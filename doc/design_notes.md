@@ -109,3 +109,5 @@ The routed netlist is extracted from the flow's SPEF before the kit's fill, so n
 **STA writes the sequencer's loop arcs as zero delay.** OpenSTA cuts one arc in each timing loop, and the self-timed pulses close such loops: STROBE clocks its own caught copy, and the write and read arms are cleared from their own windows. The SDF that it writes gives the cut arcs (u_strobe_gate A_N, u_arm_clear A, u_write_done A, u_write_end A0 and A1) a delay of 0, and with them the Icarus STROBE pulse was 0.50 ns at typ in fast mode against 0.62 ns in the transistor sequencer. The march bench times those arcs with `report_dcalc` and writes them into the SDF, which gives 0.63 ns. The reset test still runs with the cut arcs at zero.
 
 **The kit has no Liberty at the economy supply.** The march bench runs economy mode on the typical Liberty's delays times the ratio of the transistor sequencer's delays at 1.0 V and at 1.2 V, the mean over CLK to RWL_EN and the STROBE width (1.561 at typ). The economy write window then comes out at 9.98 ns against 9.02 ns in the transistor sequencer, because the hold chain's long delay cells slow less at 1.0 V than the gates and short delay cells of the two paths that set the ratio. The window is still 18 times the cell's write time at 1.0 V.
+
+**The inputs' setup in the pin notes was not what the flow checked.** The constraints let the inputs arrive 2.0 ns after CLK, while the pin notes asked for 1.0 ns of setup before the next edge. Constrained to the pin notes, the routed block missed the latched request's check at the window gate by 0.36 ns at the slow Liberty, under the 1.0 ns allowance between opposite clock edges. The constraints now take the setup and hold of the pin notes, 1.4 ns and 0.8 ns, from the same two numbers (run records, Input hold and setup).
