@@ -330,9 +330,9 @@ def pattern_deck(title, run):
 
 
 def access_deck(title, mode, high_ns):
+    # The sense latches start with Q high, so the read of 0 comes first and both reads move Q
     word = WORDS - 1
     cycles = reset_cycles() + [
-        Cycle("write", word, 0xFFFF), Cycle("read", word),
         Cycle("write", word, 0x0000), Cycle("read", word),
         Cycle("write", word, 0xFFFF), Cycle("read", word),
     ]
@@ -340,10 +340,10 @@ def access_deck(title, mode, high_ns):
     lines = header(title, run, ["v(CLK)"] + save_outputs())
     lines += transient(run) + bit_checks(run)
 
-    # time the reads that change Q, since the first leaves it at its power-up level
+    # time both reads
     reads = [index for index, cycle in enumerate(cycles) if cycle.kind == "read"]
     lines.append("let worst = 0")
-    for index, edge in ((reads[1], "fall"), (reads[2], "rise")):
+    for index, edge in ((reads[0], "fall"), (reads[1], "rise")):
         rise = run.rise(index)
         lines.append(f"meas tran clock{index} when v(CLK)=supply/2 rise=1 td={ns(rise - 0.5)}n")
         for b in range(BITS):
