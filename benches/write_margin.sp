@@ -63,14 +63,17 @@ set finish = "$&finish"
 echo "supply $supply" > $log
 echo "write margin search at $supply V to $resolution V"
 
-foreach value 0 1
+* Search the harder value, 1, first. The margin is that of the worse value, so the search
+* for 0 stops once 0 has written at a level no higher than the lowest that wrote 1.
+set limit = -1
+foreach value 1 0
   alterparam value = $value
   set low = 0
   set high = $top
   set index = 0
 
   * probe both bounds, then bisect until the bracket is within the resolution
-  while ($index lt 2) or ($high - $low gt $resolution)
+  while ($index lt 2) or (($high - $low gt $resolution) and ($high gt $limit))
     if $index = 0
       set probe = $low
     else
@@ -116,6 +119,7 @@ foreach value 0 1
     let next = $index + 1
     set index = "$&next"
   end
+  set limit = $high
 end
 .endc
 .end

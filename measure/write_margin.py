@@ -57,6 +57,12 @@ def lowest_writing_level(trials, value):
     return min(wrote)
 
 
+def search_bracket(trials, value):
+    """Return the gap (V) between the lowest level that wrote the value and the highest that failed."""
+    lowest = lowest_writing_level(trials, value)
+    return lowest - max(level for written_value, level, done in trials if written_value == value and not done)
+
+
 def write_margins(supply, trials):
     """Return the margin (V) of each value: supply less the lowest writing level."""
     return {value: supply - lowest_writing_level(trials, value) for value in VALUES}
@@ -79,7 +85,9 @@ def main():
         print(f"write_margin: {error}", file=sys.stderr)
         return 1
     for value, margin in margins.items():
-        print(f"write_margin: writing {value} at {supply:.3f} V, margin {margin * 1e3:.1f} mV")
+        bracket = search_bracket(trials, value)
+        print(f"write_margin: writing {value} at {supply:.3f} V, margin at least {margin * 1e3:.1f} mV "
+              f"(search bracket {bracket * 1e3:.1f} mV)")
     print(f"margin_mv = {min(margins.values()) * 1e3:.2f}")
     return 0
 

@@ -105,6 +105,26 @@ def test_main_prints_the_smaller_margin(tmp_path):
     assert "margin_mv = 131.25" in result.stdout
 
 
+def test_search_bracket_of_each_value():
+    # 1 wrote at 0.94875 V and failed at 0.905625 V; 0 failed at 0.77625 V and wrote at 0.819375 V
+    supply, trials = read_case("trials_one_trips.log")
+    assert write_margin.search_bracket(trials, 1) == pytest.approx(0.043125, abs=1e-9)
+    assert write_margin.search_bracket(trials, 0) == pytest.approx(0.043125, abs=1e-9)
+    supply, trials = read_case("trials_zero_stopped.log")
+    assert write_margin.search_bracket(trials, 1) == pytest.approx(0.905625 - 0.90293, abs=1e-9)
+    assert write_margin.search_bracket(trials, 0) == pytest.approx(0.69, abs=1e-9)
+
+
+def test_stopped_search_for_zero_keeps_the_figure(tmp_path):
+    # 0 stops once it writes at 0.69 V, below the 0.905625 V that wrote 1, so 1 sets the figure
+    shutil.copy(os.path.join(CASES, "trials_zero_stopped.log"), tmp_path / write_margin.LOG_NAME)
+    result = run_main(tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "margin_mv = 174.38" in result.stdout
+    assert "writing 0 at 1.080 V, margin at least 390.0 mV (search bracket 690.0 mV)" in result.stdout
+
+
 def test_main_without_log_prints_no_figure(tmp_path):
     result = run_main(tmp_path)
     print(result.stdout, result.stderr)
