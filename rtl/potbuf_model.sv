@@ -42,13 +42,7 @@ module potbuf_model #(
   parameter real T_WRITE_NS_ECO = -1.0,
 
   // Cells this many sigma of read current below the mean, for margin studies
-  parameter real CELL_SIGMAS = 0.0,
-
-  // Figures carried from the standby bench (fast corner, 85 C, 1.05 V) and the
-  // energy bench (typical corner, 1.2 V, fast mode) on the schematic
-  parameter real STANDBY_UA = 0.664,
-  parameter real READ_PJ = 1.504,
-  parameter real READ_PJ_VDD = 1.2
+  parameter real CELL_SIGMAS = 0.0
 ) (
   input  logic        CLK,
   input  logic        CEN,
@@ -71,12 +65,6 @@ module potbuf_model #(
 
   // Timing of the last read, for benches
   real bitline_ns, trip_ns, strobe_ns, margin_ns;
-  real energy_pj;
-
-  // Standby current for benches, which read it as dut.standby_current_ua()
-  function automatic real standby_current_ua();
-    return STANDBY_UA;
-  endfunction
 
   // Pick the value of the registered mode
   function automatic real pick(input real fast_value, input real eco_value);
@@ -87,7 +75,6 @@ module potbuf_model #(
   initial begin
     Q = 'x;
     resets = 0;
-    energy_pj = 0.0;
     for (int word = 0; word < WORDS; word++) memory[word] = 'x;
     if (VDD_FAST <= 0 || T_CLK_RWL_EN_NS_FAST <= 0 || T_CLK_RWL_NS_FAST <= 0 || C_BL_FF_FAST <= 0 ||
         I_CELL_UA_FAST <= 0 || I_CELL_SIGMA_FAST < 0 || V_PRE_FAST <= 0 || V_TRIP_FAST <= 0 ||
@@ -123,6 +110,11 @@ module potbuf_model #(
     start_resets = resets;
     cell_ua = pick(I_CELL_UA_FAST, I_CELL_UA_ECO) *
               (1.0 - CELL_SIGMAS * pick(I_CELL_SIGMA_FAST, I_CELL_SIGMA_ECO));
+
+    // Stop on a cell with no read current left, whose negative bitline time would pass any margin
+    if (cell_ua <= 0.0)
+      $fatal(1, "potbuf_model: a cell %.1f sigma slow in read current draws none", CELL_SIGMAS);
+
     rwl_ns = pick(T_CLK_RWL_NS_FAST, T_CLK_RWL_NS_ECO);
     bitline_ns = pick(C_BL_FF_FAST, C_BL_FF_ECO) *
                  (pick(V_PRE_FAST, V_PRE_ECO) - pick(V_TRIP_FAST, V_TRIP_ECO)) / cell_ua;
@@ -130,7 +122,6 @@ module potbuf_model #(
     strobe_ns = pick(T_CLK_RWL_EN_NS_FAST, T_CLK_RWL_EN_NS_ECO) + pick(T_REPLICA_NS_FAST, T_REPLICA_NS_ECO) +
                 pick(T_DONE_STROBE_NS_FAST, T_DONE_STROBE_NS_ECO);
     margin_ns = strobe_ns - trip_ns;
-    energy_pj += READ_PJ * (pick(VDD_FAST, VDD_ECO) / READ_PJ_VDD) ** 2;
 
     // A bitline still above the trip point at the strobe reads as the precharged 1
     sensed = margin_ns >= 0.0 ? memory[address] : '1;
