@@ -352,6 +352,8 @@ def provenance(run_folder, bench):
         return "sequencer RTL with the kit's cell delays"
     if bench == "model":
         return "real-number model, against transistors with the extracted column"
+    if bench == "model_margin":
+        return "real-number model, fitted to block runs on the extracted column"
     if bench == "march":
         return "sequencer RTL around the real-number array model, fitted to block runs on the extracted column"
     folder = Path(run_folder) / "spec" / bench

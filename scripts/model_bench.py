@@ -2,6 +2,7 @@
 """Real-number model bench"""
 
 import json
+import math
 import os
 import re
 import resource
@@ -21,6 +22,7 @@ MODEL = ROOT / "rtl" / "potbuf_model.sv"
 TESTBENCH = DECKS / "tb_read.sv"
 SEQUENCER = ROOT / "build" / "netlist" / "sequencer_routed.spice"
 DECODER = ROOT / "spice" / "decoder.spice"
+INCLUDES = [SEQUENCER, DECODER]
 
 NS = 1e-9
 EDGE = 0.1 * NS
@@ -40,13 +42,17 @@ MODES = {
 }
 
 
+# Name of the running bench, in its progress lines
+BENCH = "model"
+
+
 class BenchError(Exception):
     pass
 
 
 def say(text):
     # progress lines carry no '=', so that signoff reads none of them as a figure
-    print(f"model: {text}", flush=True)
+    print(f"{BENCH}: {text}", flush=True)
 
 
 # Environment of the sign-off command
@@ -396,9 +402,12 @@ def parse_model_log(text):
             if len(fields) != 4 or fields[1] not in MODES:
                 raise BenchError(f"model testbench: cannot parse {line!r}")
             try:
-                results.setdefault(fields[1], {})[fields[2]] = float(fields[3])
+                value = float(fields[3])
             except ValueError:
                 raise BenchError(f"model testbench: cannot parse {line!r}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"model testbench: {fields[1]} mode {fields[2]} is {fields[3]}")
+            results.setdefault(fields[1], {})[fields[2]] = value
     for mode in MODES:
         for name in ("access_ns", "bitline_ns", "margin_ns", "slow_margin_ns", "read_errors"):
             if name not in results.get(mode, {}):
@@ -411,7 +420,7 @@ def parse_model_log(text):
 # Figures
 
 def figures(results, references):
-    """Bench figures from the model's results (ns) and the reference's times (s), worst of both modes."""
+    """Model against reference (ns from the model, s from the reference), worst of both modes."""
     access_errors = []
     bitline_errors = []
     for name in MODES:
@@ -428,32 +437,39 @@ def figures(results, references):
         "reference_eco_ns": references["eco"]["access"] / NS,
         "access_error_pct": max(access_errors),
         "bitline_error_pct": max(bitline_errors),
-        "strobe_margin_ns": min(results[name]["slow_margin_ns"] for name in MODES),
     }
 
 
-# Bench
+def strobe_margin(results):
+    """STROBE after the sense trip of a cell 3 sigma slow in read current, worse of both modes (ns)."""
+    return min(results[name]["slow_margin_ns"] for name in MODES)
 
-def main():
-    env = environment()
-    corner = env["corner"]
-    top = env["folder"] / "model"
+
+# Block decks and the fit
+
+def prepare(env, name):
+    """An empty folder for the bench, the netlist's text and the column's extracted wiring."""
+    top = env["folder"] / name
     if top.exists():
         shutil.rmtree(top)
     netlist_text = env["netlist"].read_text()
-    includes = [SEQUENCER, DECODER]
-    check_cells(netlist_text, includes)
+    check_cells(netlist_text, INCLUDES)
     wiring = column_wiring(netlist_text)
-    say(f"corner {corner}, extracted column wiring: " +
+    say(f"corner {env['corner']}, extracted column wiring: " +
         ", ".join(f"{port} {value / FF:.2f} fF" for port, value in wiring.items()))
-    cpu = {"blocks": 0.0, "reference": 0.0}
+    return top, netlist_text, wiring
+
+
+def fit_model(env, top, netlist_text, wiring):
+    """Model parameters from the block decks of both modes, the loads of 15 columns, and the CPU (s)."""
+    cpu = 0.0
 
     # gate loads of the ports that the decks leave out, against the oxide estimate
     load_all, load_others = {}, {}
     for name, mode in MODES.items():
         folder = top / name
         deck = gate_load_deck(folder, env["header"], env["netlist"], mode["supply"])
-        cpu["blocks"] += run_ngspice(deck)
+        cpu += run_ngspice(deck)
         port_loads = fit.read_ports(folder / "ports.txt", [(cell, port) for cell, port, _, _ in GATE_PORTS])
         for (cell, port), value in port_loads.items():
             estimate = fit.gate_load(netlist_text, cell, port)
@@ -468,19 +484,19 @@ def main():
     (mismatch / "header.spice").write_text(mismatch_header(header_text))
     supplies = [(mode, MODES[mode]["supply"]) for mode in MODES]
     deck = cell_current_deck(mismatch, mismatch / "header.spice", env["netlist"], supplies)
-    cpu["blocks"] += run_ngspice(deck)
+    cpu += run_ngspice(deck)
     sigmas = cell_current_sigmas(mismatch, supplies)
 
     # block decks and their fits
-    fits = {"corner": corner}
+    fits = {"corner": env["corner"]}
     for name, mode in MODES.items():
         folder = top / name
         blocks = {}
 
         plan = sequencer_plan(mode)
-        deck = write_deck("sequencer.sp", folder, env["header"], env["netlist"], includes, mode, plan, {},
+        deck = write_deck("sequencer.sp", folder, env["header"], env["netlist"], INCLUDES, mode, plan, {},
                           sequencer_loads(load_all[name]))
-        cpu["blocks"] += run_ngspice(deck, "sequencer.dat", plan["t_stop"])
+        cpu += run_ngspice(deck, "sequencer.dat", plan["t_stop"])
         waves = fit.read_waves(folder / "sequencer.dat", ["vdd", "clk", "rwl_en", "rwl15", "done", "strobe",
                                                           "wwl15", "wwlb15", "pre_b", "we"])
         blocks["sequencer"] = fit.fit_sequencer(waves, plan)
@@ -488,7 +504,7 @@ def main():
         plan = column_plan(mode)
         deck = write_deck("column.sp", folder, env["header"], env["netlist"], [], mode, plan,
                           load_others[name])
-        cpu["blocks"] += run_ngspice(deck, "column.dat", plan["t_stop"])
+        cpu += run_ngspice(deck, "column.dat", plan["t_stop"])
         waves = fit.read_waves(folder / "column.dat", ["vdd", "rwl15", "rwl0", "bl", "sb", "strobe", "q", "i_vss",
                                                        "wwl_one", "wwl_zero", "qb_one", "qb_zero"])
         blocks["column"] = fit.fit_column(waves, plan)
@@ -497,7 +513,7 @@ def main():
         plan = replica_plan(mode)
         replica_load = {"c_rwl_en": load_all[name]["c_rwl_en"], "c_rpre": load_all[name]["c_rpre"]}
         deck = write_deck("replica.sp", folder, env["header"], env["netlist"], [], mode, plan, replica_load)
-        cpu["blocks"] += run_ngspice(deck, "replica.dat", plan["t_stop"])
+        cpu += run_ngspice(deck, "replica.dat", plan["t_stop"])
         waves = fit.read_waves(folder / "replica.dat", ["vdd", "rwl_en", "done"])
         blocks["replica"] = fit.fit_replica(waves, plan)
         blocks["mismatch"] = {"i_cell_sigma": sigmas[name]}
@@ -509,18 +525,28 @@ def main():
         say(f"{name} mode fit: C_bl {column['c_bl'] / FF:.2f} fF, I_cell {column['i_cell'] * 1e6:.2f} uA "
             f"(sigma {100 * sigmas[name]:.1f} %), V_trip {column['v_trip']:.3f} V, "
             f"replica {fits[name]['replica']['t_replica'] / NS:.3f} ns")
+    return parameters, load_others, cpu
+
+
+# Benches
+
+def model_bench(env):
+    """The model against the transistor read path of one column, in access and bitline time."""
+    top, netlist_text, wiring = prepare(env, "model")
+    parameters, load_others, block_cpu = fit_model(env, top, netlist_text, wiring)
 
     # model
-    results = run_model(top / "icarus", parameters, corner)
+    results = run_model(top / "icarus", parameters, env["corner"])
 
     # transistor reference
+    reference_cpu = 0.0
     references = {}
     for name, mode in MODES.items():
         folder = top / name
         plan = reference_plan(mode)
-        deck = write_deck("reference.sp", folder, env["header"], env["netlist"], includes, mode, plan, {},
+        deck = write_deck("reference.sp", folder, env["header"], env["netlist"], INCLUDES, mode, plan, {},
                           reference_extra(load_others[name], mode["supply"]))
-        cpu["reference"] += run_ngspice(deck, "reference.dat", plan["t_stop"])
+        reference_cpu += run_ngspice(deck, "reference.dat", plan["t_stop"])
         waves = fit.read_waves(folder / "reference.dat", ["vdd", "clk", "rwl15", "sb", "q"])
         references[name] = fit.fit_reference(waves, plan)
 
@@ -528,12 +554,41 @@ def main():
     for name in MODES:
         say(f"{name} mode: model access {results[name]['access_ns']:.3f} ns against "
             f"{references[name]['access'] / NS:.3f} ns, bitline {results[name]['bitline_ns']:.3f} ns against "
-            f"{references[name]['bitline'] / NS:.3f} ns, strobe margin {results[name]['margin_ns']:.3f} ns nominal, "
-            f"{results[name]['slow_margin_ns']:.3f} ns for a cell 3 sigma slow")
-    say(f"CPU {cpu['blocks']:.1f} s in block decks, {cpu['reference']:.1f} s in the reference")
+            f"{references[name]['bitline'] / NS:.3f} ns")
+    say(f"CPU {block_cpu:.1f} s in block decks, {reference_cpu:.1f} s in the reference")
     values = figures(results, references)
     (top / "figures.json").write_text(json.dumps({"model": results, "reference": references, "figures": values},
                                                  indent=2))
+    return values
+
+
+def margin_bench(env):
+    """The model's strobe margin for a cell 3 sigma slow in read current, from the block decks alone."""
+    top, netlist_text, wiring = prepare(env, "model_margin")
+    parameters, _, block_cpu = fit_model(env, top, netlist_text, wiring)
+
+    # model
+    results = run_model(top / "icarus", parameters, env["corner"])
+
+    # figure
+    for name in MODES:
+        say(f"{name} mode: strobe margin {results[name]['margin_ns']:.3f} ns nominal, "
+            f"{results[name]['slow_margin_ns']:.3f} ns for a cell 3 sigma slow")
+    say(f"CPU {block_cpu:.1f} s in block decks")
+    values = {"strobe_margin_ns": strobe_margin(results)}
+    (top / "figures.json").write_text(json.dumps({"model": results, "figures": values}, indent=2))
+    return values
+
+
+BENCHES = {"model": model_bench, "model_margin": margin_bench}
+
+
+def main(arguments):
+    global BENCH
+    if len(arguments) > 1 or (arguments and arguments[0] != "--margin"):
+        raise BenchError("usage: model_bench.py [--margin]")
+    BENCH = "model_margin" if arguments else "model"
+    values = BENCHES[BENCH](environment())
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
     return 0
@@ -541,7 +596,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, fit.FitError) as error:
-        print(f"model: failed: {error}", flush=True)
+        print(f"{BENCH}: failed: {error}", flush=True)
         sys.exit(1)

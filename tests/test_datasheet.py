@@ -267,6 +267,12 @@ def test_provenance_from_the_cells_of_a_run(tmp_path, cells, words):
     assert datasheet.provenance(tmp_path, "other") == "no run"
 
 
+def test_provenance_of_the_model_benches(tmp_path):
+    assert datasheet.provenance(tmp_path, "model") == "real-number model, against transistors with the extracted column"
+    assert datasheet.provenance(tmp_path, "model_margin") == ("real-number model, fitted to block runs on the "
+                                                             "extracted column")
+
+
 def test_flow_folder_without_its_log_fails(tmp_path):
     folder = copy_run(tmp_path)
     (folder / "spec" / "seq_flow" / "typ" / "command.log").unlink()

@@ -370,16 +370,15 @@ def test_figures_take_the_worse_mode_in_both_orders():
     print(first, second)
     assert first["access_error_pct"] == pytest.approx(10.0)
     assert second["access_error_pct"] == pytest.approx(10.0)
-    assert first["strobe_margin_ns"] == pytest.approx(0.5)
-    assert second["strobe_margin_ns"] == pytest.approx(0.5)
     assert first["bitline_error_pct"] == pytest.approx(20.0)
     assert first["reference_eco_ns"] == pytest.approx(5.0)
+    assert "strobe_margin_ns" not in first
 
 
-def test_figures_keep_the_sign_of_a_negative_margin():
-    values = model_bench.figures(results(3.0, 5.0, -0.2, 0.4), references(3.0, 5.0))
-    assert values["strobe_margin_ns"] == pytest.approx(-0.2)
-    assert values["access_error_pct"] == pytest.approx(0.0)
+def test_strobe_margin_takes_the_worse_mode_and_keeps_its_sign():
+    assert model_bench.strobe_margin(results(3.3, 5.1, 0.5, 1.5)) == pytest.approx(0.5)
+    assert model_bench.strobe_margin(results(3.3, 5.1, 1.5, 0.5)) == pytest.approx(0.5)
+    assert model_bench.strobe_margin(results(3.0, 5.0, -0.2, 0.4)) == pytest.approx(-0.2)
 
 
 # Missing and garbled runs
