@@ -31,14 +31,16 @@ ROWS = 16
 BITS = 16
 MISMATCH_CELLS = 32
 
-# Fast mode at the corner's vdd, economy mode at its vdd_eco, each at its shortest clock high time
+# Fast mode at the corner's vdd, economy mode at its vdd_eco, each at its shortest clock high time.
+# The margin bench's column deck strobes trip_wait after the word line, twice sense_wait, so that
+# a sense stage that trips after the replica still gives a fit, and with it a negative margin.
 MODES = {
     "fast": {"supply": "vdd", "speed": 1, "period": 10 * NS, "high": 4 * NS, "sense_wait": 2.5 * NS,
-             "done_wait": 3 * NS, "window": 3 * NS, "strobe_width": 0.6 * NS, "first_access": 5 * NS,
-             "max_step": 0.1 * NS},
+             "trip_wait": 5 * NS, "done_wait": 3 * NS, "window": 3 * NS, "strobe_width": 0.6 * NS,
+             "first_access": 5 * NS, "max_step": 0.1 * NS},
     "eco": {"supply": "vdd_eco", "speed": 0, "period": 25 * NS, "high": 10 * NS, "sense_wait": 5 * NS,
-            "done_wait": 6 * NS, "window": 8 * NS, "strobe_width": 1.0 * NS, "first_access": 6 * NS,
-            "max_step": 0.2 * NS},
+            "trip_wait": 10 * NS, "done_wait": 6 * NS, "window": 8 * NS, "strobe_width": 1.0 * NS,
+            "first_access": 6 * NS, "max_step": 0.2 * NS},
 }
 
 
@@ -202,8 +204,8 @@ def sequencer_plan(mode):
     return plan
 
 
-def column_plan(mode):
-    wait = mode["sense_wait"]
+def column_plan(mode, wait="sense_wait"):
+    wait = mode[wait]
     width = mode["strobe_width"]
     plan = {"t_read_zero": 0.5 * NS, "t_pre_zero": 1.0 * NS, "t_rwl_zero": 1.3 * NS, "t_width": width}
     plan["t_strobe_zero"] = plan["t_rwl_zero"] + wait
@@ -371,7 +373,7 @@ def reference_extra(load, supply_param):
 
 # Model in Icarus
 
-def run_model(folder, parameters, corner):
+def run_model(folder, parameters, corner, late_reads=False):
     folder.mkdir(parents=True, exist_ok=True)
     fit.write_parameter_file(parameters, folder / "model_params.svh", corner)
     binary = folder / "tb_read.vvp"
@@ -386,11 +388,15 @@ def run_model(folder, parameters, corner):
     (folder / "vvp.log").write_text(result.stdout)
     if result.returncode != 0:
         raise BenchError(f"the model run failed: {result.stdout.strip()[-400:]}")
-    return parse_model_log(result.stdout)
+    return parse_model_log(result.stdout, late_reads)
 
 
-def parse_model_log(text):
-    """Lines 'result MODE NAME VALUE' of the model testbench, with no error line."""
+def parse_model_log(text, late_reads=False):
+    """Lines 'result MODE NAME VALUE' of the model testbench, with no error line.
+
+    With late_reads, a mode whose nominal strobe margin is negative may read its 0 as the
+    precharged 1, since that is the read that the margin foretells.
+    """
     results = {}
     for line in text.splitlines():
         fields = line.split()
@@ -412,7 +418,8 @@ def parse_model_log(text):
         for name in ("access_ns", "bitline_ns", "margin_ns", "slow_margin_ns", "read_errors"):
             if name not in results.get(mode, {}):
                 raise BenchError(f"model testbench: no {name} for {mode} mode")
-        if results[mode]["read_errors"] != 0:
+        late = late_reads and results[mode]["margin_ns"] < 0
+        if results[mode]["read_errors"] != 0 and not late:
             raise BenchError(f"model testbench: {mode} mode read wrong data")
     return results
 
@@ -460,7 +467,7 @@ def prepare(env, name):
     return top, netlist_text, wiring
 
 
-def fit_model(env, top, netlist_text, wiring):
+def fit_model(env, top, netlist_text, wiring, wait="sense_wait"):
     """Model parameters from the block decks of both modes, the loads of 15 columns, and the CPU (s)."""
     cpu = 0.0
 
@@ -501,7 +508,7 @@ def fit_model(env, top, netlist_text, wiring):
                                                           "wwl15", "wwlb15", "pre_b", "we"])
         blocks["sequencer"] = fit.fit_sequencer(waves, plan)
 
-        plan = column_plan(mode)
+        plan = column_plan(mode, wait)
         deck = write_deck("column.sp", folder, env["header"], env["netlist"], [], mode, plan,
                           load_others[name])
         cpu += run_ngspice(deck, "column.dat", plan["t_stop"])
@@ -565,10 +572,10 @@ def model_bench(env):
 def margin_bench(env):
     """The model's strobe margin for a cell 3 sigma slow in read current, from the block decks alone."""
     top, netlist_text, wiring = prepare(env, "model_margin")
-    parameters, _, block_cpu = fit_model(env, top, netlist_text, wiring)
+    parameters, _, block_cpu = fit_model(env, top, netlist_text, wiring, "trip_wait")
 
     # model
-    results = run_model(top / "icarus", parameters, env["corner"])
+    results = run_model(top / "icarus", parameters, env["corner"], late_reads=True)
 
     # figure
     for name in MODES:

@@ -76,7 +76,7 @@ def test_integral_window_outside_the_run_fails():
 
 # Block fits on waveforms with known answers
 
-def column_waves(plan, supply=1.2):
+def column_waves(plan, supply=1.2, trip_ns=0.6):
     """A column run: trip 0.6 ns after the word line, bitline 1.28 to 0.44 V, 40 uA cell, 0.2/0.3 ns latch."""
     time = np.arange(0, plan["t_stop"], 2e-12)
     half_edge = 0.05 * NS
@@ -86,11 +86,11 @@ def column_waves(plan, supply=1.2):
     rwl0 = pulse(time, plan["t_rwl_one"], plan["t_end_one"], high=supply)
     strobe = (pulse(time, plan["t_strobe_zero"], plan["t_strobe_zero"] + plan["t_width"], high=supply)
               + pulse(time, plan["t_strobe_one"], plan["t_strobe_one"] + plan["t_width"], high=supply))
-    trip = word_zero + 0.6 * NS
+    trip = word_zero + trip_ns * NS
     bitline = np.full_like(time, supply)
     falling = (time >= word_zero) & (time < plan["t_read_one"])
     bitline[time < word_zero] = 1.28
-    bitline[falling] = 1.28 - (1.28 - 0.44) * (time[falling] - word_zero) / (0.6 * NS)
+    bitline[falling] = 1.28 - (1.28 - 0.44) * (time[falling] - word_zero) / (trip_ns * NS)
     sense = pulse(time, trip - half_edge, plan["t_read_one"], high=supply)
     strobe_zero = plan["t_strobe_zero"] + half_edge
     strobe_one = plan["t_strobe_one"] + half_edge

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_bench  # noqa: E402
 import model_fit as fit  # noqa: E402
+from test_model_fit import column_waves  # noqa: E402
 
 NS = 1e-9
 
@@ -41,7 +42,7 @@ def expected_margin(fits):
 
 def run_margin(folder, fits):
     parameters = fit.model_parameters(fits)
-    results = model_bench.run_model(folder, parameters, "typ")
+    results = model_bench.run_model(folder, parameters, "typ", late_reads=True)
     print({mode: {name: results[mode][name] for name in ("margin_ns", "slow_margin_ns")} for mode in results})
     return results
 
@@ -66,6 +67,33 @@ def test_negative_economy_margin_keeps_its_sign(tmp_path):
     assert results["eco"]["margin_ns"] == pytest.approx(0.5769, abs=2e-4)
     assert model_bench.strobe_margin(results) == pytest.approx(-0.3420, abs=2e-4)
     assert model_bench.strobe_margin(results) == pytest.approx(expected_margin(fits["eco"]), abs=2e-4)
+
+
+def test_strobe_ahead_of_the_nominal_trip_gives_a_margin_not_a_failure(tmp_path):
+    # fast: STROBE 1.8 ns, nominal trip 2.0 ns, so every 0 reads as the precharged 1
+    fits = {"fast": mode_fits(0.5, 0.05), "eco": mode_fits(2.8, 0.07, eco=True)}
+    results = run_margin(tmp_path / "margin", fits)
+    parameters = fit.model_parameters(fits)
+    assert results["fast"]["read_errors"] > 0
+    assert results["fast"]["margin_ns"] == pytest.approx(-0.2, abs=2e-4)
+    assert model_bench.strobe_margin(results) == pytest.approx(-0.3235, abs=2e-4)
+    with pytest.raises(model_bench.BenchError, match="fast mode read wrong data"):
+        model_bench.run_model(tmp_path / "model", parameters, "typ")
+
+
+def test_margin_column_deck_waits_for_a_late_trip():
+    # a trip 2.8 ns after the word line comes after the model bench's STROBE, not the margin bench's
+    fast = model_bench.MODES["fast"]
+    plan = model_bench.column_plan(fast)
+    with pytest.raises(fit.FitError, match="before the sense trip"):
+        fit.fit_column(column_waves(plan, trip_ns=2.8), plan)
+    plan = model_bench.column_plan(fast, "trip_wait")
+    assert plan["t_strobe_zero"] - plan["t_rwl_zero"] == pytest.approx(5 * NS)
+    result = fit.fit_column(column_waves(plan, trip_ns=2.8), plan)
+    print({name: f"{value:.5g}" for name, value in result.items()})
+    assert result["t_bl"] == pytest.approx(2.8 * NS, rel=1e-3)
+    assert result["c_bl"] == pytest.approx(40e-6 * 2.8 * NS / (1.28 - 0.44), rel=5e-3)
+    assert result["t_strobe_q_fall"] == pytest.approx(0.2 * NS, abs=2e-12)
 
 
 # Missing and garbled inputs
@@ -94,6 +122,17 @@ def test_model_log_with_a_margin_that_is_not_a_number_fails():
     good = (ROOT / "tests" / "cases" / "model_testbench_good.log").read_text()
     with pytest.raises(model_bench.BenchError, match="slow_margin_ns is nan"):
         model_bench.parse_model_log(good.replace("result fast slow_margin_ns 0.5342", "result fast slow_margin_ns nan"))
+
+
+def test_wrong_reads_pass_only_under_a_negative_margin():
+    good = (ROOT / "tests" / "cases" / "model_testbench_good.log").read_text()
+    wrong = good.replace("result fast read_errors 0", "result fast read_errors 1")
+    with pytest.raises(model_bench.BenchError, match="fast mode read wrong data"):
+        model_bench.parse_model_log(wrong, late_reads=True)
+    late = wrong.replace("result fast margin_ns 0.6549", "result fast margin_ns -0.1000")
+    assert model_bench.parse_model_log(late, late_reads=True)["fast"]["slow_margin_ns"] == pytest.approx(0.5342)
+    with pytest.raises(model_bench.BenchError, match="fast mode read wrong data"):
+        model_bench.parse_model_log(late)
 
 
 def test_bench_outside_the_sign_off_command_fails(monkeypatch):

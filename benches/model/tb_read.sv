@@ -55,11 +55,15 @@ module tb_read;
       $display("read of word %0d gave %h, not %h", address, Q, expected);
     end
     if (Q_SLOW !== expected) slow_errors++;
-    if (timed) begin
+    // Time reads only while the mode has read right, since a wrong read leaves Q on a word
+    // that the next read may already hold. The wrong reads are counted above.
+    if (timed && read_errors == 0) begin
       if (Q === previous || changed_ns <= clock_ns)
         $display("error Q did not change in a timed read");
       else if (changed_ns - clock_ns > access_ns)
         access_ns = changed_ns - clock_ns;
+    end
+    if (timed) begin
       bitline_ns = dut.bitline_ns;
       margin_ns = dut.margin_ns;
       slow_margin_ns = slow.margin_ns;
