@@ -427,7 +427,7 @@ def parse_model_log(text, late_reads=False):
 # Figures
 
 def figures(results, references):
-    """Model against reference (ns from the model, s from the reference), worst of both modes."""
+    """Bench figures from the model's results (ns) and the reference's times (s), worst of both modes."""
     access_errors = []
     bitline_errors = []
     for name in MODES:
