@@ -91,26 +91,21 @@ Cload_strobe STROBE 0 60f
 + v(xcolumn.xcell13.q)={supply} v(xcolumn.xcell13.qb)=0 v(xcolumn.xcell14.q)={supply} v(xcolumn.xcell14.qb)=0
 + v(xcolumn.xcell15.q)={supply} v(xcolumn.xcell15.qb)=0 v(xcolumn.xsense.x)={supply} v(xcolumn.xsense.xb)=0
 
-.save v(VDD) v(xcolumn.bl) v(RWL_EN) v(xcolumn.xsense.sb) v(STROBE) v(DONE) v(Q)
+.save v(VDD) v(xcolumn.bl) v(xcolumn.xsense.sb) v(STROBE) v(DONE) v(Q)
 .control
 set num_threads=1
 tran 20p 6.0n
 
 * edges of the read of 0
 meas tran vsup find v(VDD) at=0.5n
-meas tran t_enable when v(RWL_EN)=0.5*vsup rise=1 td=1.70n
 meas tran t_trip when v(xcolumn.xsense.sb)=0.5*vsup rise=1 td=1.70n
 meas tran t_strobe when v(STROBE)=0.5*vsup rise=1 td=1.70n
-meas tran t_q when v(Q)=0.5*vsup fall=1 td=1.70n
 meas tran q_end find v(Q) at=5.95n
 
-* figures, none of them unless every edge was found
-let found = vsup * 0 + t_enable * 0 + t_trip * 0 + t_strobe * 0 + t_q * 0 + q_end * 0
-let margin_ns = (t_strobe - t_trip) * 1e9 + found
-let read_errors = (q_end gt 0.5 * vsup) + found
-let t_access_ns = (t_q - t_enable) * 1e9 + found
+* A read that leaves Q high is a read error, even if Q has no edge to time
+let margin_ns = (t_strobe - t_trip) * 1e9
+let read_errors = q_end gt 0.5 * vsup
 echo "margin_ns = $&margin_ns"
 echo "read_errors = $&read_errors"
-echo "t_access_ns = $&t_access_ns"
 .endc
 .end
