@@ -288,3 +288,42 @@ stands in ``signoff/pending``.
        the whole macro.
      - ``standby`` bench (``idd_sequencer_ua``); datasheet.
 
+   * - The model took its standby current and read energy from constants of
+       the first cut (0.664 uA and 1.504 pJ), while the sign-off runs gave
+       0.672 uA and 1.707 pJ, so the model's figures drifted from the
+       transistors unseen.
+     - moderate
+     - Both constants are taken out of the model. No block deck that CI
+       runs gives them, and the macro's own standby and energy rows carry
+       the figures. The model now stops on a cell with no read current
+       left, since a negative bitline time would pass any margin.
+     - ``tests/test_model_margin.py``; the ``model`` and ``model_margin``
+       benches at every corner.
+   * - The only circuit fault aimed at the model is a listed miss, and the
+       replica-tap fault is caught by ``read_fast`` with 0.64 ns to spare,
+       which a faster macro would shrink.
+     - moderate
+     - A second circuit fault swaps the sense stage's device sizes in the
+       schematic and the drawn column, so the stage trips low. The model's
+       strobe margin goes negative at every corner (-0.87 ns at fast to
+       -1.53 ns at slow), and so does the column's (-0.44 to -0.91 ns). The
+       fault is aimed at the column's strobe margin, the shortest bench
+       that catches it. The column decks now count a read that leaves Q
+       high as a read error without timing Q, so a wrong read gives figures
+       in place of a void run.
+     - Fault ``sense_skew`` on ``strobe_margin_fast``; ``model_margin`` on
+       patched copies in ``doc/run_records.md`` (Two-core sign-off).
+   * - Time-outs shorter than three times a run's CPU on a two-core machine
+       void runs when the machine is shared: the model bench passed its
+       10-minute time-out in an 8-core run.
+     - moderate
+     - Every bench's time-out is at least three times its CPU on two cores
+       (``sim_fast`` 150 minutes, ``pattern_eco`` 60, ``model`` 20,
+       ``model_margin`` 12).
+     - ``signoff/potbuf.toml``; CPU by bench in ``doc/run_records.md``
+       (Two-core sign-off).
+   * - The locked limits changed: ``logic_drc`` carries its three recorded
+       fill attempts as out of reach.
+     - minor
+     - The locked file is copied unchanged into ``signoff/``.
+     - ``lock`` check of every sign-off run.

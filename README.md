@@ -131,7 +131,7 @@ The column slice (16 bit cells, precharge, write driver and sense stage) is draw
 
 ## Model and sequencer
 
-`rtl/potbuf_model.sv` models the macro with real-valued timing: CLK to the read word line, the bitline falling at the cell's read current into its capacitance down to the sense trip point, the replica delay of each mode, and DONE to latched Q. A strobe that comes before the bitline has tripped its sense stage latches the precharged 1. Its parameters come from short block decks at the corner under test, and the `model` bench compares it with a transistor read path (sequencer, decoder, replica and one column).
+`rtl/potbuf_model.sv` models the macro with real-valued timing: CLK to the read word line, the bitline falling at the cell's read current into its capacitance down to the sense trip point, the replica delay of each mode, and DONE to latched Q. A strobe that comes before the bitline has tripped its sense stage latches the precharged 1. Its parameters come from short block decks at the corner under test, and the `model` bench compares it with a transistor read path (sequencer, decoder, replica and one column). The `model_margin` bench fits the same parameters without the transistor read path and gives the model's STROBE margin for a cell 3 sigma slow in read current, so the faults aimed at that margin rerun the block decks alone. The model carries no standby current or read energy, because no block deck gives them. The `standby` and `energy` benches measure both on the whole macro.
 
 `make march` runs the sequencer RTL in Icarus around `rtl/potbuf_array.sv`, a real-number model of the array that takes the sequencer's phase outputs and returns DONE and Q. In the array a bitline of a cell holding 0 falls at the cell's read current into the bitline capacitance, the sense stage trips at V_TRIP, the replica raises DONE after its delay for the latched SPEED_L, and a write takes only when its word-line window, inside the cut and the drivers, lasts the cell's write time. The latch takes the sense output at the STROBE rise, so a STROBE ahead of the trip latches the precharged 1. The array counts a failure, with a message, for a precharge pulse shorter than the bitline's restore time (0 V to 90 %), a STROBE pulse shorter than the latch's STROBE-to-Q delay, a replica precharge shorter than its restore time, and any overlap of precharge, write drivers and word lines.
 
