@@ -30,6 +30,8 @@ Each entry is a failure met while building potbuf, with its cause and the fix. F
 
 **Every bit-cell resize moved DONE.** The replica copies the cell's read stack and the drains on a bitline, so it was re-copied after each cell change, and the economy tap grew from 145 to 195 dummy devices.
 
+**A wrong read in the column bench gave no figure.** The column decks printed their read error count only once Q had fallen, so a sense stage that tripped after the strobe voided the run instead of counting an error, and a fault with the sense stage's skew reversed could not be caught there. The read error count now comes from Q's level at the end of the run alone, and the margin from the sense trip and the STROBE edge.
+
 ## Sequencer and decoder
 
 **The WWLB window barely enclosed the WWL window.** The first cut staggered CUT_EN and WWL_EN by one short delay cell minus an AND gate, and the one-stage WWLB driver is faster than the two-stage WWL driver, which left 39 ps before and 18 ps after at typ. Both stagger steps are now `sg13g2_dlygate4sd3_1`, which gives 0.49 ns and 0.23 ns at typ and 0.62 ns and 0.29 ns at ss, 1.08 V, 0 C.
@@ -77,6 +79,10 @@ After the fifth whole run, the `access_eco` deck at slow, 0 C that stops at 163 
 **The step control did not see the sense and replica nodes, so steps of 0.25 ns ran across their edges.** A reduced deck (`scripts/stop_rate.py`: the sequencer, decoder, replica and two columns, the other 14 columns' gate loads as capacitors, 15 cycles of reads and writes at a random clock phase and data) stopped in 2 of 24 variants at sf in fast mode with the project's options. Variant 7 stopped at 134.464 ns, 3.1 ns after the clock edge of a read, and stopped at the same instant when it was run again with every node saved. The last three accepted steps were each the full 0.25 ns. Within the last one the replica detector's output (RSB) rose from 0.08 to 0.66 V, RS fell from 1.08 to 0.89 V and the bitline fell from 0.33 to 0.16 V, and the accepted state had internal stack nodes beyond the rails (the sense latch's P1 at 1.33 V with VDD at 1.08 V, flop nodes at 1.25 V, decoder stack nodes at -0.19 to -0.28 V). From that state Newton failed at every step size. Each device's charge is held to the larger of 1e-3 of itself and the charge tolerance (`chgtol`, 1e-14 C), and no device in this macro carries more than a few fC, so the step control judged every small node against a floor ten or more times its own swing. An 8-stage inverter chain shows it: 46 time points at the default, 79 with `chgtol=1e-16` and 120 with `1e-18`, with the same delay within 2 ps. The same deck with the macro instance placed ahead of the sources ran to its end, so the instant of a stop depends on round-off, which is why single decks came and went under every option tried before. A tighter `chgtol=1e-15` ran the variant that had stopped to its end, at 2.1 times the points and 1.7 times the CPU, which the CI budget cannot carry. A 0.1 ns maximum step, in place of 0.25 ns in fast mode and 0.5 ns in economy mode, gave 0 stops in 24 variants at sf in fast mode for 1.7 % more CPU, and in economy mode at the fast corner it ran to its end the variant that had stopped at 0.5 ns (run records, Stop rate). At 0.5 ns another economy variant at the fast corner finished but read bit 0 of word 14 as 0 in all four reads after writing a 1 over a 0, where the same variant at 0.1 ns read every bit correctly: a long step also made a wrong write. Every macro deck now caps the step at 0.1 ns. The cap tightens the step control and loosens nothing. It also moved the fast-mode read access at the slow corner from 4.43 and 4.50 ns to 4.52 and 4.63 ns at 0 and 85 C (first whole sign-off run with the cap), so the longer steps had read the access about 0.1 ns short, and only 0.37 ns of the 5 ns limit is left before the drawn column goes in.
 
 **A loosened step control flipped cells that nothing drove.** With `reltol=1e-4 trtol=70` a whole sign-off run read the eight ones of word 5 in `pattern_eco` at sf as zeros. The cell of row 5 in column 1, written correctly at 104.5 ns, jumped from Q = 0.95 V, QB = 0 to Q = 0.08 V, QB = 0.88 V within one 0.44 ns step at 155.48 ns, with its word lines off and its bitline at VDD, at the instant another cell of the same column flipped under its write. The earlier trap run with `abstol=1e-10` read one word of `pattern_eco` at typ wrong in the same way: sixteen cells holding ones in rows 0 and 10 of the even columns jumped to zero within one 0.437 ns step during a read of row 5. A latch that changes state within one step with nothing driving it is a solver artifact that the loose tolerance accepted, not a write disturb. No run that gives a figure uses `trtol` above 7, `abstol` above 1e-12 or `chgtol` above 1e-14.
+
+**Starting from initial conditions disturbed every cell holding 1.** With `uic` the transient skips the operating point, but the internal gate node that PSP adds to every device starts at 0 V and takes no initial condition. At the first step of `reset_fast` at slow each cell holding 1 fell by about 0.3 V (Q from 1.08 to 0.77 V, back by 0.3 ns), and the word lines rose to 62 to 362 mV in the first 2 ns, however many block nets were given a level. No cell flipped, but the decks keep the operating point (run records, Two-core sign-off).
+
+**A nodeset of the block nets did not shorten the operating point.** Gmin stepping spends its iterations on the routed sequencer's 662 cell-internal nodes, so a guess on the decoder, column and phase lines moved it by up to one stage either way and saved about 10 % over six corners. A guess on every node converges in a few iterations, so the next step is to write the sequencer's internal reset levels where its netlist is written (run records, Two-core sign-off).
 
 ## Drawn column
 
