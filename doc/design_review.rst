@@ -327,3 +327,18 @@ stands in ``signoff/pending``.
      - minor
      - The locked file is copied unchanged into ``signoff/``.
      - ``lock`` check of every sign-off run.
+   * - A whole CI run takes 163 minutes on two cores, past the 120 minutes
+       after which nothing lands, and CI may run on a two-core machine.
+     - serious
+     - The access decks time both reads in five cycles, the write-margin
+       search for 0 stops once 0 writes below the level that wrote 1, and
+       the margin fault
+       reruns a bench without the transistor reference. A start without
+       gmin stepping (``uic``) disturbed the cells and was not kept, a
+       nodeset of the nets outside the sequencer saved 10 % of the operating
+       point, and pacing the step by PWL corners doubles the points where it
+       paces. Not met: run 13 took 406.2 CPU minutes, about 215 minutes on
+       two cores at this session's machine speed, and the locked rows'
+       whole-macro runs alone need 284.
+     - ``doc/run_records.md`` (Two-core sign-off); ``two_core_ci`` in
+       ``signoff/pending``.

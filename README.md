@@ -34,15 +34,17 @@ The bitlines float while the macro is idle, so a cell leaks only into its own bi
 
 ## Results
 
-The table is the spec table of the CI run on commit fea5287 (`bash .ci/run` on a clean clone with an empty HOME, 75 minutes and 369.8 CPU minutes on this machine's 8 cores, `doc/run_records.md` run 12), copied from `build/signoff/potbuf/spec/table.md` of that run. Every macro bench, the column strobe benches and the model's transistor reference simulate the drawn column as Magic extracts it and the sequencer as the OpenROAD flow routes it, with one capacitor for each net's extracted wire, while the decoder, the replica and the leaf cells outside the column come from their schematics. The sign-off command labels those rows "met on the schematic". The column's own configuration (`signoff/column.toml`) ended in SIGNOFF PASS in the same run, and 4 of the 5 planted faults of the macro configuration were caught. The fifth, the replica-tap fault aimed at the model's strobe margin, is a listed miss in `signoff/pending`, because swapping the taps leaves that margin positive. The routed sequencer misses the kit deck's density rules, which apply to a whole chip. That row is in `signoff/pending` too: the seq_flow bench now fills the block with the kit's filler, which leaves 6 markers (the run below, made before the fill, shows 7). The standby row leaves out the sequencer, which draws 1.41 uA from VDDL at the fast corner, 85 C and 1.05 V. The last 18 rows are the project's own. The [datasheet](doc/datasheet.md) gives the same run's figures with the timing, the supplies and the plots.
+The table is the spec table of the CI run on commit 851178c (`bash .ci/run` on a clean clone with an empty HOME under `taskset -c 2-7`, 80 minutes and 406.2 CPU minutes on six of this machine's cores, `doc/run_records.md` run 13), copied from `build/signoff/potbuf/spec/table.md` of that run. Every macro bench, the column strobe benches and the model's transistor reference simulate the drawn column as Magic extracts it and the sequencer as the OpenROAD flow routes it, with one capacitor for each net's extracted wire, while the decoder, the replica and the leaf cells outside the column come from their schematics. The sign-off command labels those rows "met on the schematic". The column's own configuration (`signoff/column.toml`) ended in SIGNOFF PASS in the same run, and 5 of the 6 planted faults of the macro configuration were caught. The sixth, the replica-tap fault aimed at the model's strobe margin, is a listed miss in `signoff/pending`, because swapping the taps leaves that margin positive. The routed sequencer misses the kit deck's density rules, which apply to a whole chip, by 6 markers with the kit's filler, and that row stands in `signoff/pending` as out of reach after three recorded attempts. The standby row leaves out the sequencer, which draws 1.41 uA from VDDL at the fast corner, 85 C and 1.05 V. The last 18 rows are the project's own. The [datasheet](doc/datasheet.md) gives the figures of run 12, which equal these except the read access times (4.6664 and 4.6506 ns in fast mode, 8.7624 and 8.1703 ns in economy mode), with the timing, the supplies and the plots.
+
+A whole run takes more than two cores can finish within the 120 minutes of a CI run: about 215 minutes at this session's machine speed, because the whole-macro runs of the locked rows alone need 284 CPU minutes (`doc/run_records.md`, Two-core sign-off).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole macro, fast mode, checkerboard and inverse over every address, typical corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Whole macro writes and reads a pattern, fast mode, every corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Whole macro writes and reads a pattern, economy mode at vdd_eco, every corner | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Read access, clock edge to latched data, fast mode, slow corner, 1.08 V, extracted column | at most 5 | 4.6664 | ns | slow temp=0 | 4.6506 | 4.6664 | met on the schematic |
-| Read access, clock edge to latched data, economy mode, slow corner, 0.95 V, extracted column | at most 12 | 8.7624 | ns | slow temp=0 | 8.1703 | 8.7624 | met on the schematic |
+| Read access, clock edge to latched data, fast mode, slow corner, 1.08 V, extracted column | at most 5 | 4.6622 | ns | slow temp=0 | 4.6507 | 4.6622 | met on the schematic |
+| Read access, clock edge to latched data, economy mode, slow corner, 0.95 V, extracted column | at most 12 | 8.7627 | ns | slow temp=0 | 8.1704 | 8.7627 | met on the schematic |
 | Hold SNM at 0.95 V, mean minus 3 sigma, worst corner | at least 100 | 279.46 | mV | fast vdd=0.95, 3sigma of 30 samples | 279.46 | 433.44 | met on the schematic |
 | Write margin at 1.08 V, mean minus 3 sigma, worst corner | at least 60 | 76.94 | mV | slow vdd=1.08, 3sigma of 30 samples | 76.94 | 451.42 | met on the schematic |
 | Standby current of the macro without its sequencer, fast corner, 85 C, 1.05 V | at most 1 | 0.67151 | uA | fast vdd=1.05 | 0.67151 | 0.67151 | met on the schematic |
@@ -52,7 +54,7 @@ The table is the spec table of the CI run on commit fea5287 (`bash .ci/run` on a
 | Sequencer RTL around the real-number model, March C- over every address in both modes | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Sequencer reset test in Icarus, outputs left unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer through the kit's OpenROAD flow, router violations | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Sequencer routed layout, violations of the kit's KLayout DRC deck | at most 0 | 7 |  | typ | 7 | 7 | missed |
+| Sequencer routed layout, violations of the kit's KLayout DRC deck | at most 0 | 6 |  | typ | 6 | 6 | missed |
 | Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 | 0 | ns | typ | 0 | 0 | met |
 | Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2133 | ns | typ | 0.2133 | 0.2133 | met |
 | STROBE rise after the sense trip of a bitline reading 0, one column with its replica, fast mode, mean minus 3 sigma | at least 0 | 0.34264 | ns | fast, 3sigma of 10 samples | 0.34264 | 1.1232 | met on the schematic |
@@ -104,7 +106,7 @@ Run the whole macro in fast mode at the typical corner:
 
     bash scripts/setup.sh && make sim
 
-It writes the checkerboard and its inverse to all 16 words and reads them back, and prints the bit errors. It takes about 54 CPU minutes (run 12).
+It writes the checkerboard and its inverse to all 16 words and reads them back, and prints the bit errors. It takes about 61 CPU minutes (run 13).
 
 Run the tests (the measurement scripts' tests, then `signoff run` on every configuration in `signoff/`, then the list of open items):
 

@@ -20,6 +20,8 @@ Times per run are taken from the run folders that `signoff run` leaves in `build
 | 10 | 6872e54 (`bash .ci/run` on a clean clone, empty HOME) | 45 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | run 9's code with three refactors that leave every deck and netlist as they were (one subcircuit reader in the model fit, the kit cells' output pins named once, the reset release in the bench generator); the spec table equal to run 9's to the printed digit, the three planted faults caught; 257.2 CPU minutes by `times` (256.0 user, 1.2 system), on 8 cores |
 | 11 | 46bcb70 to fea5287 (`make signoff` in the work tree, while scripts/model_fit.py and scripts/march_bench.py took a refactor that leaves their output the same) | 85.6 min | column SIGNOFF PASS, potbuf SIGNOFF FAIL | the first whole run on the routed sequencer, with the reset, march and datasheet work; `sim_fast` at typ passed its 60-minute time-out after 51 CPU minutes, with the machine shared by the datasheet's sweeps (the time-out is now 90 minutes); every other row not pending was met; 4 of the 5 planted faults were caught, and `replica_tap_model` was not, as recorded below; 374.3 CPU minutes for `make signoff` alone by `time`, on 8 cores shared with about 85 CPU minutes of other runs |
 | 12 | fea5287 (`bash .ci/run` on a clean clone, empty HOME) | 75 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | the spec table equal to run 11's to the printed digit, with `sim_fast` now finished (0 bit errors, 14,967 time points, 54 minutes); open only the density markers of the routed sequencer and the `replica_tap_model` fault, both in `signoff/pending`; 4 of 5 planted faults caught; 369.8 CPU minutes by `times` (368.0 user, 1.8 system), on 8 cores that also carried about 15 CPU minutes of the sequencer's fill work and one flow run |
+| 13 | 851178c (`bash .ci/run` on a clean clone, empty HOME, under `taskset -c 2-7`, 6 cores) | 80 min | column SIGNOFF PASS, potbuf SIGNOFF OPEN | open only the density markers of the routed sequencer and the `replica_tap_model` fault; 5 of 6 planted faults caught; the spec table equal to run 12's except the read access times (Two-core sign-off); 406.2 CPU minutes by `times` (404.2 user, 2.0 system) |
+| 14 | 851178c (`bash .ci/run` on a clean clone, empty HOME, under `taskset -c 0,1`, 2 cores) | ended by hand after 142 min | none | no failure up to then; `sim_fast`, both pattern benches, both access benches and `hold_snm` had finished with run 13's figures, and the run could not end within the session (Two-core sign-off) |
 
 The causes and changes between the runs are in `doc/design_notes.md` (Sequencer and decoder; Whole-macro simulation).
 
@@ -191,6 +193,56 @@ The operating point is the largest fixed cost left. Every whole-macro run starts
 
 Run 12 took 369.8 CPU minutes, 85 % over the budget of 200. It took 75 minutes on 8 cores and would take about 185 minutes on 2, past the 120-minute limit of a CI run. The whole-macro rows alone need more than the budget: the locked rows run `sim_fast` once, `pattern_fast` and `pattern_eco` at five corners, `access_fast` and `access_eco` at two temperatures, `standby` and `energy` once, 280 CPU minutes in run 12 at the 0.1 ns step cap that the stop rate requires. Two cuts are measured and not made. Starting each macro run from its initial conditions (`uic`) in place of the operating point saved 39 % of a short deck's CPU (CPU of the routed netlist), about 35 minutes over a whole run, and needs a stop-rate test and two whole runs, with a check that no cell is disturbed at the first step. The replica-tap fault on the model reruns the model bench at five corners (34.9 minutes) for a known miss. Neither brings the run near 200 CPU minutes, so the budget would need fewer or shorter whole-macro runs than the locked rows ask for.
 
+## Two-core sign-off
+
+CI runs on the submitting session's machine, which may have only two cores, and a run past 120 minutes does not land. A clean clone of 82e7a01 under `taskset -c 6,7` took 163 minutes and 315 CPU minutes on two cores (the rows alone ended at 146 minutes), against 75 minutes and 369.8 CPU minutes on eight (run 12). The levers below were each measured on their own, and the whole runs that followed are in the next subsection.
+
+### Levers
+
+| Lever | What was run | Result | Kept |
+|---|---|---|---|
+| Access decks without the first write and read | `access_fast` and `access_eco` at slow, both temperatures, on 036ac91 | Five cycles in place of seven, since the sense latches start with Q high and the read of 0 can come first. `read_fast` 4.66222 and 4.6507 ns at 0 and 85 C (run 12: 4.6664 and 4.6506), `read_eco` 8.7627 and 8.1704 ns (8.7624 and 8.1703). The reads now follow the reset and one write directly, so the time points fall differently across the sense and replica edges, as in Measured runs above. | yes |
+| Write-margin search with the harder value first | `write_margin` at slow, 1.08 V, nominal and 4 samples, before and after; at fs, 0.95 V, nominal and 6 samples on both decks side by side | 30.1 s against 20.2 s of user time for the five runs at slow, and 14 trials in place of 22 for each. Every sample's `margin_mv` is the same to the printed digit on both decks. The search for 0 ends once 0 has written at a level no higher than the lowest that wrote 1, so the worse value's margin is still resolved to 5 mV. | yes |
+| The model's strobe margin on its own bench | `model` at typ before and after, `model_margin` at typ and slow, both on one core of the shared machine | The margin needs every block deck of the model bench but not its transistor reference: 171 to 198 s of CPU a corner, of which the two sequencer decks are about 150 s. The `model` bench took 360.1 s at typ before and 318.7 s after, with the same figures (access error 0.3902 %, bitline error 2.6974 %), so the difference is spread between runs. The `replica_tap_model` fault now reruns `model_margin` at five corners in place of `model` (34.9 CPU minutes in run 12). | yes |
+| A second circuit fault on the model | `tests/faults/sense_skew.patch` on copies: `model_margin` at every corner, `column_fast` at every corner with 2 samples | The model's margin of a cell 3 sigma slow goes to -0.964, -1.527, -0.871, -1.149 and -1.512 ns at typ, slow, fast, sf and fs. The column's strobe margin goes to -0.44 to -0.91 ns and every column read is wrong. The fault is aimed at `strobe_margin_fast`, 50 short column runs, in place of five `model_margin` runs. On the unpatched design the column rows gave run 12's figures to the printed digit (0.34264 and 1.0157 ns, 0 read errors). | yes |
+| Start from initial conditions (`uic`) | `reset_fast` at slow and `reset_eco` at fast, with initial conditions on the block nets, then also on the supplies, inputs and decoder | No operating point, and the same figures, with no cell flipped. PSP's internal gate node of every device starts at 0 V and takes no initial condition, so every cell holding 1 fell by about 0.3 V at the first step (Q from 1.08 to 0.77 V at 0.44 ps, back by 0.3 ns), and word lines rose to 62 to 362 mV in the first 2 ns. | no |
+| Start from a nodeset of the idle levels | The same decks; the operating point alone at six corner and mode pairs; stop rate at sf in fast mode (24 variants) and at fast in economy mode (12) | The same operating point to six digits, and 0 stops and 0 bit errors in 36 variants (mean 3,321 and 5,834 points, 153.7 and 100.1 CPU minutes). The operating point alone took 539.1 s against 599.9 s of user time over the six pairs with one candidate set of nets, and with the set that was tried in the decks its iterations moved by up to one gmin stage either way (380 to 284 at slow, 443 to 545 at fast). Every figure of `access_fast`, `pattern_eco`, `standby`, `energy`, `reset_fast` and `reset_eco` equalled run 12's. | no, 10 % of the operating point is about 4 CPU minutes of a whole CI run |
+| Step paced through idle stretches | A 20 ns RC deck with PWL corners every 0.2 ns against the 0.1 ns cap; `access_eco` at slow, 0 C with every time point written out | Pacing by corners gives 481 points against the cap's 237, because ngspice starts each step after a corner at a tenth of the gap and at most doubles from there. In `access_eco` 1,013 of 1,708 steps sat at the cap, but 5 to 9 ns after each clock edge they lie inside the read and the economy write window at 0.95 V, where the cap is needed. Only about 8 ns of each 25 ns cycle is idle, so a paced economy deck makes more points than a capped one. ngspice has no maximum step that changes during a run. | no |
+| Fewer sequencer devices | The routed netlist's cells | The 21 input registers are 882 of the sequencer's 1,538 devices: a `sg13g2_dfrbpq_1` (32 devices), its tie cell (4) and its clear gate (6) each. Every flop of the kit has a reset pin, so the flop and its tie stay. The clear is synchronous on purpose: an asynchronous clear of A_L would move the selected row while WWL is still high in a write cut by reset (Design review). One tie for all 21 pins would remove 80 devices, about 1.6 % of the macro. | no |
+
+With the operating point taking 75 to 130 s of every whole-macro run, a start that converges in a few Newton steps is the largest cut left. A nodeset of every node from a solved operating point converged in 4 iterations (3.3 s), and the sequencer's 662 cell-internal nodes rounded to the rails, with the idle levels of the other nets, converged in 50 and 51 iterations (24.7 and 27.0 s) with no gmin stepping, within 0.063 mV of the operating point. A nodeset of the nets outside the sequencer alone saves nothing, because gmin stepping spends its iterations on the sequencer's inner nodes. Writing the inner nodes' reset levels at the build step that writes the routed sequencer would save roughly 25 to 35 CPU minutes a run. It needs the stop-rate runs and two whole runs that every new start needs, and was not built.
+
+### Whole runs
+
+Run 13 is `bash .ci/run` on a clean clone of 851178c with an empty HOME under `taskset -c 2-7`, so on six cores. It took 80 minutes and 406.2 CPU minutes by the shell's `times` (404.2 user, 2.0 system). The column configuration ended in SIGNOFF PASS and the macro configuration in SIGNOFF OPEN, with only `logic_drc` (out of reach, 6 markers) and the listed miss `replica_tap_model` open. 5 of the 6 planted faults were caught, `sense_skew` among them. Every figure of the spec table equals run 12's to the printed digit except the read access times, which moved as the Levers table gives.
+
+Run 14 is the same commit on a clean clone under `taskset -c 0,1`, started 1 minute before run 13 and on the machine beside it. It was ended by hand after 142 minutes, at 23:22, because it could not end within the session: by then it had finished `sim_fast`, both pattern benches, both access benches, `hold_snm` and 126 of the 305 write-margin runs.
+
+Minutes of all runs of each bench, summed from the run folders as for run 12. Each run has one ngspice thread, so the figures stand for CPU minutes. The two-core run on 82e7a01 is the one named at the start of this section.
+
+| Bench | Runs | Run 12, 8 cores | 82e7a01, 2 cores | Run 13, 6 cores | Run 14, 2 cores |
+|---|---|---|---|---|---|
+| pattern_eco | 5 | 99.9 | 79.9 | 102.3 | 103.5 |
+| pattern_fast | 5 | 82.8 | 63.5 | 78.7 | 80.5 |
+| sim_fast | 1 | 54.0 | 48.4 | 61.3 | 61.3 |
+| write_margin | 305 | 23.2 | 19.1 | 18.9 | 6.2 for 126 runs |
+| model | 5 | 21.7 | 16.4 | 25.4 | not reached |
+| model_margin | 5 | | | 13.1 | not reached |
+| access_eco and access_fast | 4 | 31.3 | 24.8 | 26.4 | 25.9 |
+| standby, energy, standby_write_high | 3 | 17.6 | 16.0 | 20.1 | not reached |
+| reset_fast and reset_eco | 2 | 7.6 | 6.9 | 9.3 | not reached |
+| column_fast and column_eco | 100 | 6.6 | 5.3 | 8.0 | not reached |
+| march, hold_snm, seq_flow, seq_reset | | 4.6 | 3.6 | 6.3 | 1.5 for hold_snm |
+| planted faults | | 55.2 | about 30 | 54.6 | not reached |
+
+The faults of run 13 were `replica_tap_model` 25.3 minutes (34.9 in run 12), `replica_tap` 17.8 (17.5), `sense_skew` 7.7 (new), `strobe_early` 3.1 (2.1), `cut_on_wwl` 0.6 (0.7) and `speed_l_reset` 0.0. They ran six at a time after the rows, which ended after 64 minutes, and took 14 minutes of wall time.
+
+The decks that did not change show how much the machine's speed moved. `sim_fast` took 61.3 minutes in both runs of this session against 54.0 in run 12 and 48.4 in the two-core run on 82e7a01, and the pattern benches took 1.27 to 1.30 times their time in that run. Runs 13 and 14 ran at the same speed a run, so on this session's machine the two cores gave no gain over six. At that speed the two-core run would have taken about 215 minutes (the rows' 370 CPU minutes on two cores, then about 27 minutes of faults). At the speed of the run on 82e7a01 it would take about 170 minutes. Against run 12, the cuts of this section saved about 19 CPU minutes, 5 % of the run (the access decks 16 %, the write-margin search 19 %, the margin fault's reruns 27 %), and the two repairs spent it again (the margin bench 13 CPU minutes and the sense-skew fault 8).
+
+### Why two cores are out of reach
+
+The whole-macro runs of the locked rows alone (`sim_fast`, both pattern benches at five corners, both access benches at two temperatures, `standby` and `energy`) took 284.1 CPU minutes in run 13, 142 minutes on two cores with no gap between runs, before any other row, set-up or fault. Device loading is more than 98 % of each of them, and their simulated time is what the rows ask for: every address once in `sim_fast`, four words twice in each pattern run, a read of 0 and of 1 in each access run, at the 0.1 ns step cap that the stop rate requires. The operating point is the only cost that no row needs, about 7 % of these runs, and the nodeset of every node that the Levers table names would recover most of it. That leaves more than 120 minutes on two cores. Reaching 110 minutes needs fewer or shorter whole-macro runs than the locked rows ask for, or a faster evaluation of the kit's transistors, and neither is in the project's hands.
+
 ## Stop rate
 
 `scripts/stop_rate.py` (`make stoprate`) runs a reduced deck of the read path in N variants that differ only in the clock phase and the data, and counts the variants that ngspice stops. The deck holds the synthesised sequencer, the decoder, the replica and two columns, with the other 14 columns' gate loads as capacitors taken from a charge integral of one schematic column at typ (10.3 fF on PRE_B, 11.0 fF on SEN_B, 7.1 fF on WE, 1.05 fF on STROBE, and 0.35, 1.15 and 0.51 fF a cell on RWL, WWL and WWLB). Each variant resets, writes three words and makes ten accesses, mostly reads, from seed N. Every run uses the options `method=gear klu rshunt=1e12` and one ngspice thread, on this machine's 8 cores shared with other work, so CPU times of runs made side by side vary by about 10 %.
@@ -202,6 +254,8 @@ Run 12 took 369.8 CPU minutes, 85 % over the budget of 200. It took 75 minutes o
 | sf, fast | 0.1 ns | | 24 | 0 | 0 | 3067 | 85.0 min |
 | fast, economy | 0.5 ns | | 4 | 1 (seed 0 at 392.019 ns) | 4 (seed 2: bit 0 of word 14 after a write of 1) | 3123 | 15.3 min |
 | fast, economy | 0.1 ns | | 12 | 0 | 0 | 5584 | 55.5 min |
+| sf, fast | 0.1 ns | nodeset of the idle levels, routed sequencer | 24 | 0 | 0 | 3321 | 153.7 min |
+| fast, economy | 0.1 ns | nodeset of the idle levels, routed sequencer | 12 | 0 | 0 | 5834 | 100.1 min |
 
 The 0.1 ns step costs 1.7 % more CPU in fast mode and about 18 % more in economy mode (seeds 0 to 3 side by side: 258 s against 220 s a variant), because the extra points fall where the circuit is quiet and converge in few iterations. The macro decks took the 0.1 ns step on this table, and runs 6 and 7 are the two whole runs with it, in which every macro run reached its end.
 
