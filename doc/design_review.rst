@@ -318,8 +318,9 @@ stands in ``signoff/pending``.
        10-minute time-out in an 8-core run.
      - moderate
      - Every bench's time-out is at least three times its CPU on two cores
-       (``sim_fast`` 150 minutes, ``pattern_eco`` 60, ``model`` 20,
-       ``model_margin`` 12).
+       at the slower speed of this machine in run 14 (``sim_fast`` 190
+       minutes, ``pattern_eco`` 65, ``pattern_fast`` 55, ``model`` 20,
+       ``model_margin`` 12, ``march`` 12).
      - ``signoff/potbuf.toml``; CPU by bench in ``doc/run_records.md``
        (Two-core sign-off).
    * - The locked limits changed: ``logic_drc`` carries its three recorded
