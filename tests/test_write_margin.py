@@ -97,9 +97,13 @@ def run_main(folder):
     )
 
 
+def run_main_on_case(folder, name):
+    shutil.copy(os.path.join(CASES, name), folder / write_margin.LOG_NAME)
+    return run_main(folder)
+
+
 def test_main_prints_the_smaller_margin(tmp_path):
-    shutil.copy(os.path.join(CASES, "trials_one_trips.log"), tmp_path / write_margin.LOG_NAME)
-    result = run_main(tmp_path)
+    result = run_main_on_case(tmp_path, "trials_one_trips.log")
     print(result.stdout)
     assert result.returncode == 0
     assert "margin_mv = 131.25" in result.stdout
@@ -117,8 +121,7 @@ def test_search_bracket_of_each_value():
 
 def test_stopped_search_for_zero_keeps_the_figure(tmp_path):
     # 0 stops once it writes at 0.69 V, below the 0.905625 V that wrote 1, so 1 sets the figure
-    shutil.copy(os.path.join(CASES, "trials_zero_stopped.log"), tmp_path / write_margin.LOG_NAME)
-    result = run_main(tmp_path)
+    result = run_main_on_case(tmp_path, "trials_zero_stopped.log")
     print(result.stdout)
     assert result.returncode == 0
     assert "margin_mv = 174.38" in result.stdout
@@ -133,8 +136,7 @@ def test_main_without_log_prints_no_figure(tmp_path):
 
 
 def test_main_with_failed_trial_prints_no_figure(tmp_path):
-    shutil.copy(os.path.join(CASES, "trials_failed_run.log"), tmp_path / write_margin.LOG_NAME)
-    result = run_main(tmp_path)
+    result = run_main_on_case(tmp_path, "trials_failed_run.log")
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert "margin_mv" not in result.stdout
